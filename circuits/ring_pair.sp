@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* ring_pair.sp  matched sensor and reference rings with their loads
+* ----------------------------------------------------------------------------
+
+.include cco.sp
+.include cap_dac.sp
+
+.subckt ring_pair en en_b test test_b code0 code1 code2 code3 code4 sar step sensor pk_s pk_r vdd vss
+
+* ---------------------------------------------------------------- rings
+* Pair A of the sensor ring is the sensor, pair B the test capacitor. The
+* reference ring carries the same pair B unused, so both rings match.
+xsensor     en en_b test_b test  sensor   test_plate  pk_s  vdd vss  cco
+xreference  en en_b vdd    vss   ref      spare_plate pk_r  vdd vss  cco
+
+* ---------------------------------------------------------------- loads
+* The sensor ring sees its array replica on whichever load pair is selected.
+xdac           ref         code0 code1 code2 code3 code4 sar step en_b vdd vss  cap_dac
+xreplica       sensor      code0 code1 code2 code3 code4 sar step en_b vdd vss  cap_replica
+xreplica_test  test_plate  code0 code1 code2 code3 code4 sar step en_b vdd vss  cap_replica
+
+* 4.0 pF at typical: ca (w + dw)^2 with ca 2 fF/um2 and dw 0.15 um
+xtest_cap  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+
+* ---------------------------------------------------------------- wire loads
+* Estimated until the layout is extracted, equal on both sides.
+cwire_sensor  sensor       vss  10f
+cwire_ref     ref          vss  10f
+cwire_test    test_plate   vss  5f
+cwire_spare   spare_plate  vss  5f
+
+.ends ring_pair

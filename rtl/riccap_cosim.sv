@@ -1,0 +1,68 @@
+// ----------------------------------------------------------------
+// riccap_cosim.sv  riccap_ctrl top for ngspice d_cosim
+// ----------------------------------------------------------------
+
+// The shim reports a time reversal whenever ngspice rejects a step by more
+// than one tick, so the tick is made longer than any rejected step.
+`timescale 100ns / 100ns
+
+// d_cosim takes the inputs, then the outputs, in this order, with
+// every vector MSB first. +vcd=FILE in sim_args dumps the logic.
+module riccap_cosim (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       start,
+    input  wire       test,
+    input  wire       pd_q,
+    input  wire       fire,
+    input  wire       slip,
+    input  wire       ring_clk,
+    output wire       en,
+    output wire       sar,
+    output wire       dsm,
+    output wire [4:0] dac_code,
+    output wire       test_sel,
+    output wire       busy,
+    output wire       ready,
+    output wire [4:0] code,
+    output wire [7:0] count,
+    output wire       range,
+    output wire       fault,
+    output wire       bitstream,
+    output wire       bit_clk
+);
+
+    riccap_ctrl ctrl (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .test      (test),
+        .busy      (busy),
+        .ready     (ready),
+        .code      (code),
+        .count     (count),
+        .range     (range),
+        .fault     (fault),
+        .bitstream (bitstream),
+        .bit_clk   (bit_clk),
+        .pd_q      (pd_q),
+        .fire      (fire),
+        .slip      (slip),
+        .ring_clk  (ring_clk),
+        .en        (en),
+        .sar       (sar),
+        .dsm       (dsm),
+        .dac_code  (dac_code),
+        .test_sel  (test_sel)
+    );
+
+    string vcd_file;
+
+    initial begin
+        if ($value$plusargs("vcd+%s", vcd_file)) begin
+            $dumpfile(vcd_file);
+            $dumpvars(0, ctrl);
+        end
+    end
+
+endmodule
