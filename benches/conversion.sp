@@ -25,10 +25,10 @@ conversion: one whole 10 ms frame of riccap, transistors with the logic in the l
 * The kit's flops have nodes of a few aF, whose charge the default step
 * control never sees, so a whole clock edge can fall inside one time step and
 * the flops then flip at random. The tight charge tolerance and trtol resolve
-* every edge. Gear keeps the supply current from ringing. KLU is faster here,
-* and the 1 Tohm shunt on every node keeps its operating point from a singular
-* matrix on the flops' inner nodes.
-.option method=gear chgtol=1e-16 trtol=1 klu rshunt=1e12
+* every edge. Gear keeps the supply current from ringing. KLU is faster, but it
+* gave another delta-sigma bit sequence than the sparse solver on the same
+* deck, so the sparse solver is kept.
+.option method=gear chgtol=1e-16 trtol=1
 
 * ---------------------------------------------------------------- sources
 vsup     vdd      0  {vdd}

@@ -46,8 +46,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - Each on-bit adds its switch junction and plate wiring to the reference
        node only, up to 126 fF at code 21.
      - high
-     - Replica branches on the sensor node driven by the same code bits, one
-       finger a unit, settling under 0.03 % at slow.
+     - Replica branches driven by the same code bits on the sensor node and
+       on the test capacitor's node, one finger a unit, settling under 0.03 %
+       at slow.
      - cap_dac block runs (residual -0.22 fF typical, -0.72 fF slow at code
        21); conversion bench, ``reading_accuracy``; the extracted ring pair is
        *open*.

@@ -21,11 +21,11 @@ set pdk_root [setting PDK_ROOT ""]
 set liberty  [setting LIBERTY \
     "$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"]
 set netlist  [setting NETLIST   "build/rtl/riccap_ctrl.v"]
-set vcd      [setting VCD       "build/rtl/riccap_frame.vcd"]
-set scope    [setting VCD_SCOPE "riccap_frame_tb/dut"]
+set vcd      [setting VCD       ""]
+set scope    [setting VCD_SCOPE "riccap_cosim/ctrl"]
 
 set clk_period  [expr {1.0e9 / 32768.0}]   ;# ns
-set ring_period 20000.0                    ;# ns, 4.0 pF at the typical corner
+set ring_period 14000.0                    ;# ns, 4.0 pF at the typical corner
 set frame       10.0e-3                    ;# s
 
 foreach file [list $liberty $netlist $vcd] {

@@ -12,9 +12,11 @@ settles it on either side. Tighter reltol, cshunt and trtol alone did not cure
 it in a 120 us core deck.
 
 Fixed by three changes: the conversion deck runs with method=gear, chgtol=1e-16
-and trtol=1 (edges then take about 0.3 ns, against 6.5 ns before); every net of
-the phase detector carries its 10 fF wiring estimate; and the third-peak
-counters became two-bit ripple counters, so that no stage samples another stage
-clocked by the same edge. With these the 120 us core deck counts its peaks
-correctly, at about 1 s of CPU per simulated microsecond. The balance deck has
-no flops and keeps the default tolerances.
+and trtol=1 (a ring edge measured 6.5 ns across one step before, and about
+0.3 ns once chgtol and trtol were tightened); every net of the phase detector
+carries its 10 fF wiring estimate; and the third-peak counters became two-bit
+ripple counters, so that no stage samples another stage clocked by the same
+edge. With these a 120 us core deck counts its peaks correctly and a 300 us
+delta-sigma deck at code 15 and 4.0 pF switches its step every third period,
+at about 1 s of CPU per simulated microsecond. The balance deck has no flops
+and keeps the default tolerances.
