@@ -32,8 +32,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - high
      - An nfet clamp on every load node and array plate, on while en is low,
        identical in both rings.
-     - conversion bench, ``reading_accuracy`` at 5.0 pF on every corner; the
-       SAR bench at the slow corner with 6.5 pF is *open*.
+     - conversion bench, ``reading_accuracy`` at 5.0 pF (+3.3 fF at the
+       typical corner); the other corners and the SAR bench at the slow corner
+       with 6.5 pF are *open*.
    * - 2
      - At cap low the largest reference is 5.91 pF, so a 6.5 pF sensor reads
        590 fF low. At cap high the base is 1.68 pF.
@@ -79,15 +80,16 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        carry up to -4.2 fF of start error against a 3.0 fF line.
      - medium
      - The first eight decisions of the pass are not counted.
-     - conversion bench, ``reading_accuracy``; the model's residue sweep is
-       *open*.
+     - conversion bench, ``function_typical`` (+1.0 fF at 4.0 pF, typical);
+       the model's residue sweep is *open*.
    * - 8
      - The first peak from 0 V depends on the charge current and VH alone, the
        period on both currents and the window. The offset between them is
        37 fF at 6.5 pF, against 60 fF of redundancy.
      - medium
      - The SAR compares third peaks.
-     - balance bench, extra figure ``sar_offset_ff`` over the mismatch run.
+     - balance bench, extra figure ``sar_offset_ff`` (3.7 fF typical, -9.3 fF
+       slow, +34.1 fF fast, -11.9 to +23.5 fF over the 30-sample mismatch run).
    * - 9
      - Outside the span the phase slips by whole cycles, so an open sensor
        reads 1.66 pF and 8 pF reads 6.63 pF, with no flag.

@@ -25,7 +25,7 @@ Every figure below comes from a transistor-level schematic (kit devices,
 estimated junction areas and wire loads, no layout yet), simulated with
 `signoff sim signoff/riccap.toml BENCH --corner CORNER` on this tree. The
 conversion figures come from one whole 10 ms frame with the logic in the loop.
-Rows not listed here are open and stand in `signoff/pending`.
+Rows that miss, or are not run yet, stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -34,10 +34,10 @@ Rows not listed here are open and stand in `signoff/pending`.
 | balance_spread | at most 1.0 % | 0.73 % one sigma | balance, tt, 30 mismatch samples |
 | ring_startup | at most 60 us | 19.6 us tt, 39.7 us slow, 13.3 us fast | balance, each corner |
 | noise | at most 0.7 fF | 0.137 fF (0.053 white, 0.127 flicker) | noise, slow at 70 C, a .noise estimate |
-| power | at most 1.5 uW | POWER_FIG | conversion, tt, 4.0 pF |
-| function_typical | within 40 fF | FT_FIG | conversion, tt, 4.0 pF |
-| reading_accuracy | within 9 fF | RA_FIG | conversion, tt, 2.0 and 5.0 pF |
-| function_range | within 58 fF | FR_FIG | conversion, tt, 5.8 pF |
+| power | at most 1.5 uW | 0.54 uW (0.40 analog, 0.15 logic) | conversion, tt, 4.0 pF |
+| function_typical | within 40 fF | +1.0 fF (code 15, count 43, ready after 2.75 ms) | conversion, tt, 4.0 pF |
+| reading_accuracy | within 9 fF | +3.3 fF at 5.0 pF; +119.8 fF at 2.0 pF, where a slip clipped the count | conversion, tt, 2.0 and 5.0 pF |
+| function_range | within 58 fF | +1.1 fF (code 26, count 60) | conversion, tt, 5.8 pF |
 | test_reading | within 3 % | -2.49 % at tt (count clipped by a slip, see section 5) | conversion, tt, TEST mode |
 | logic_reset | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
 
@@ -66,8 +66,8 @@ The benches below are run by sign-off at every corner that their rows name.
 
 | Bench | Kind | Prints | CPU time |
 |---|---|---|---|
-| conversion | deck, csense and test_mode parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count | CONV_TIME |
-| balance | deck, ring pair at the 4 pF code, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | BAL_TIME |
+| conversion | deck, csense and test_mode parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count | about 50 minutes with eight runs sharing the machine |
+| balance | deck, ring pair at the 4 pF code, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 1 to 2 minutes |
 | noise | deck with .noise of the loaded conversion stage, white and 1/f parts referred apart | input_noise_ff | under 1 minute |
 | logic | command, reset test of riccap_ctrl in Icarus on the RTL and the gate netlist | reset_unknowns | seconds |
 
@@ -94,4 +94,16 @@ read_slang, OpenSTA and the sky130A PDK under PDK_ROOT. pytest is installed by
 
 ## 5 Status
 
-CI_STATUS
+The whole converter works at the typical corner on the transistors, with the
+control logic in the loop. At 4.0, 5.0 and 5.8 pF the readings lie within
+3.3 fF of the sensor. The delta-sigma pass balances correctly in every run,
+but in 2 of the 6 typical-corner conversions (2.0 pF, and TEST mode) the slip
+detector flagged a slip after 29 to 62 decisions, and the count was clipped.
+The TEST-mode figure above is such a clipped count. The cause is open
+(doc/notes/slip-in-whole-conversion.md). The slow and fast corners of the
+conversion rows have not been run yet; CI's run is their first.
+
+Each whole conversion takes about 50 CPU minutes, because the simulator's
+tolerances must be tight for the kit's flops to keep their state. CI runs 13
+of them and takes about 100 minutes on 8 cores, against an aim of 30. Every
+open row, part and fault stands in `signoff/pending`, which CI prints.
