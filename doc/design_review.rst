@@ -5,10 +5,10 @@ riccap design review findings
 1 Review
 ========
 
-The plan was reviewed before design work by reviewers who had no part in it
-and saw only the requirements and the plan. Each finding below was shown by a
-concrete failing case, worked by hand. The plan was fixed before the circuits
-were drawn up, and each fix is covered by a bench or a run.
+Before design work the plan was checked against the requirements alone, by
+working concrete cases through it by hand. Each finding below was shown by
+such a failing case. The plan was fixed before the circuits were drawn up,
+and each fix is covered by a bench or a run.
 
 2 Findings
 ==========
