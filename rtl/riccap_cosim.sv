@@ -32,29 +32,7 @@ module riccap_cosim (
     output wire       bit_clk
 );
 
-    riccap_ctrl ctrl (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .busy      (busy),
-        .ready     (ready),
-        .code      (code),
-        .count     (count),
-        .range     (range),
-        .fault     (fault),
-        .bitstream (bitstream),
-        .bit_clk   (bit_clk),
-        .pd_q      (pd_q),
-        .fire      (fire),
-        .slip      (slip),
-        .ring_clk  (ring_clk),
-        .en        (en),
-        .sar       (sar),
-        .dsm       (dsm),
-        .dac_code  (dac_code),
-        .test_sel  (test_sel)
-    );
+    riccap_ctrl ctrl (.*);
 
     string vcd_file;
 

@@ -21,29 +21,7 @@ module riccap_ctrl_tb;
     logic       en, sar, dsm, test_sel;
     logic       pd_q, fire, slip, ring_clk;
 
-    riccap_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .busy      (busy),
-        .ready     (ready),
-        .code      (code),
-        .count     (count),
-        .range     (range),
-        .fault     (fault),
-        .bitstream (bitstream),
-        .bit_clk   (bit_clk),
-        .pd_q      (pd_q),
-        .fire      (fire),
-        .slip      (slip),
-        .ring_clk  (ring_clk),
-        .en        (en),
-        .sar       (sar),
-        .dsm       (dsm),
-        .dac_code  (dac_code),
-        .test_sel  (test_sel)
-    );
+    riccap_ctrl dut (.*);
 
     riccap_core_bhv core (
         .en       (en),

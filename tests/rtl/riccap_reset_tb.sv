@@ -15,29 +15,7 @@ module riccap_reset_tb;
     wire  [7:0] count;
     wire        en, sar, dsm, test_sel;
 
-    riccap_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .busy      (busy),
-        .ready     (ready),
-        .code      (code),
-        .count     (count),
-        .range     (range),
-        .fault     (fault),
-        .bitstream (bitstream),
-        .bit_clk   (bit_clk),
-        .pd_q      (pd_q),
-        .fire      (fire),
-        .slip      (slip),
-        .ring_clk  (ring_clk),
-        .en        (en),
-        .sar       (sar),
-        .dsm       (dsm),
-        .dac_code  (dac_code),
-        .test_sel  (test_sel)
-    );
+    riccap_ctrl dut (.*);
 
     wire [27:0] outputs = {busy, ready, code, count, range, fault, bitstream,
                            bit_clk, en, sar, dsm, dac_code, test_sel};
