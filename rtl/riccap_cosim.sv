@@ -7,7 +7,7 @@
 `timescale 100ns / 100ns
 
 // d_cosim takes the inputs, then the outputs, in this order, with
-// every vector MSB first. +vcd=FILE in sim_args dumps the logic.
+// every vector MSB first. +vcd+FILE in sim_args dumps the logic.
 module riccap_cosim (
     input  wire       clk,
     input  wire       rst_n,
@@ -15,7 +15,8 @@ module riccap_cosim (
     input  wire       test,
     input  wire       pd_q,
     input  wire       fire,
-    input  wire       slip,
+    input  wire       slip_r,
+    input  wire       slip_s,
     input  wire       ring_clk,
     output wire       en,
     output wire       sar,

@@ -9,6 +9,7 @@ module riccap_ctrl_tb;
     localparam real CLK_PERIOD = 1.0e9 / 32768.0;      // ns
     localparam real FRAME      = 10.0e6;               // ns
     localparam real HANG_LIMIT = 12.0e6;               // ns
+    localparam real SLOWEST    = 55.0e3;               // ns, ring period at 6.5 pF, slow corner
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -19,7 +20,7 @@ module riccap_ctrl_tb;
     logic [4:0] code, dac_code;
     logic [7:0] count;
     logic       en, sar, dsm, test_sel;
-    logic       pd_q, fire, slip, ring_clk;
+    logic       pd_q, fire, slip_r, slip_s, ring_clk;
 
     riccap_ctrl dut (.*);
 
@@ -31,7 +32,8 @@ module riccap_ctrl_tb;
         .test_sel (test_sel),
         .pd_q     (pd_q),
         .fire     (fire),
-        .slip     (slip),
+        .slip_r   (slip_r),
+        .slip_s   (slip_s),
         .ring_clk (ring_clk)
     );
 
@@ -43,9 +45,9 @@ module riccap_ctrl_tb;
 
     int  failures;
     int  checks;
-    int  sar_steps, dsm_passes, strobes, starts;
+    int  sar_steps, dsm_passes, strobes, starts, fires_near_edge;
     bit  stream[$];
-    real start_time, en_fall_time;
+    real start_time, en_fall_time, clk_rise_time, en_delay;
     bit  test_sel_at_start;
 
     task automatic check(input bit ok, input string what);
@@ -66,15 +68,25 @@ module riccap_ctrl_tb;
         #1 test_sel_at_start = test_sel;
     end
 
+    always @(posedge clk) clk_rise_time = $realtime;
+
     always @(negedge en) en_fall_time = $realtime;
 
     always @(posedge en) begin
+        en_delay = $realtime - clk_rise_time;
         if (sar) sar_steps++;
         if (dsm) dsm_passes++;
         if (busy && en_fall_time > start_time)
             check($realtime - en_fall_time > 0.99 * CLK_PERIOD &&
                   $realtime - en_fall_time < 1.01 * CLK_PERIOD, "en low for one clk period");
         check(test_sel === test_sel_at_start, "test_sel held through the conversion");
+    end
+
+    // SAR steps whose fire lands within 5 ns of a rising clk edge
+    always @(posedge fire) begin
+        #5;
+        if ($realtime - clk_rise_time < 10.0)
+            fires_near_edge++;
     end
 
     always @(posedge bit_clk) begin
@@ -97,8 +109,8 @@ module riccap_ctrl_tb;
 
     function automatic int stream_ones();
         int total = 0;
-        for (int i = stream.size() - 128; i < stream.size(); i++)
-            if (i >= 0) total += stream[i];
+        foreach (stream[i])
+            total += stream[i];
         return total;
     endfunction
 
@@ -107,10 +119,15 @@ module riccap_ctrl_tb;
     // ------------------------------------------------------------
 
     task automatic convert(output real took);
-        sar_steps  = 0;
-        dsm_passes = 0;
-        strobes    = 0;
+        sar_steps       = 0;
+        dsm_passes      = 0;
+        strobes         = 0;
+        fires_near_edge = 0;
         stream.delete();
+        core.ones        = 0;
+        core.valleys     = 0;
+        core.slipped     = 1'b0;
+        core.slip_valley = 0;
 
         @(negedge clk);
         start      = 1'b1;
@@ -132,7 +149,7 @@ module riccap_ctrl_tb;
         int   code_expected = sar_code(c_eff);
         real  residue       = (c_eff - 1.5 - 0.16 * code_expected) / 0.3;
         real  error         = count - 128.0 * residue;
-        $display("%-28s code %2d  count %3d  balance %6.2f  %0.3f ms",
+        $display("%-36s code %2d  count %3d  balance %6.2f  %0.3f ms",
                  name, code, count, 128.0 * residue, took / 1.0e6);
         check(outputs_known(), {name, ": outputs known"});
         check(fault === 1'b0, {name, ": no fault"});
@@ -141,30 +158,40 @@ module riccap_ctrl_tb;
         check(count === core.ones, $sformatf("%s: count %0d, stand-in %0d", name, count, core.ones));
         check(error <= 2.0 && error >= -2.0,
               $sformatf("%s: count %0d against balance %0.2f", name, count, 128.0 * residue));
+        check(core.slipped === 1'b0, {name, ": stand-in did not slip"});
         check(sar_steps == 5 && dsm_passes == 1,
               $sformatf("%s: %0d SAR steps and %0d passes", name, sar_steps, dsm_passes));
-        check(strobes == 135 || strobes == 136, $sformatf("%s: %0d strobes", name, strobes));
-        check(stream_ones() == count, $sformatf("%s: bitstream ones %0d", name, stream_ones()));
+        check(strobes == 128, $sformatf("%s: %0d strobes", name, strobes));
+        check(stream_ones() == count, $sformatf("%s: strobed ones %0d", name, stream_ones()));
         check(took < FRAME, $sformatf("%s: took %0.3f ms", name, took / 1.0e6));
         check(en === 1'b0 && sar === 1'b0 && dsm === 1'b0, {name, ": rings stopped"});
         check(bit_clk === 1'b0 && bitstream === 1'b0, {name, ": bitstream idle"});
     endtask
 
-    task automatic expect_range(input string name, input int code_expected,
-                                input int count_expected, input real took);
-        $display("%-28s code %2d  count %3d  range %b  %0.3f ms", name, code, count, range, took / 1.0e6);
+    // A slip ends the pass early, so its strobes stop short of 128
+    task automatic expect_range(input string name, input int code_expected, input int count_expected,
+                                input bit slip_expected, input real took);
+        $display("%-36s code %2d  count %3d  range %b  slip at valley %0d  %0.3f ms",
+                 name, code, count, range, core.slip_valley, took / 1.0e6);
         check(outputs_known(), {name, ": outputs known"});
         check(fault === 1'b0, {name, ": no fault"});
         check(range === 1'b1, {name, ": range set"});
         check(code === code_expected, $sformatf("%s: code %0d, expected %0d", name, code, code_expected));
         check(count === count_expected, $sformatf("%s: count %0d, expected %0d", name, count, count_expected));
-        check(core.slipped === 1'b1, {name, ": stand-in slipped"});
+        check(core.slipped === slip_expected, $sformatf("%s: stand-in slipped %b", name, core.slipped));
+        if (slip_expected) begin
+            check(strobes < 128, $sformatf("%s: %0d strobes", name, strobes));
+        end else begin
+            check(strobes == 128, $sformatf("%s: %0d strobes", name, strobes));
+            check(stream_ones() == count, $sformatf("%s: strobed ones %0d", name, stream_ones()));
+        end
         check(took < FRAME, $sformatf("%s: took %0.3f ms", name, took / 1.0e6));
         check(en === 1'b0 && dsm === 1'b0, {name, ": rings stopped"});
     endtask
 
     task automatic expect_fault(input string name, input real limit, input real took);
-        $display("%-28s fault %b  %0.3f ms", name, fault, took / 1.0e6);
+        $display("%-36s fault %b  range %b  count %3d  slip at valley %0d  %0.3f ms",
+                 name, fault, range, count, core.slip_valley, took / 1.0e6);
         check(outputs_known(), {name, ": outputs known"});
         check(fault === 1'b1, {name, ": fault set"});
         check(range === 1'b0 && count === 8'd0, {name, ": no count"});
@@ -182,6 +209,20 @@ module riccap_ctrl_tb;
         core.c_sensor = c;
         convert(took);
         expect_normal(name, c, took);
+    endtask
+
+    // Scales the rings so that every SAR fire lands at offset ns from a
+    // rising clk edge. en rises en_delay after its own edge, and fire
+    // comes start_periods + 2.5 sensor periods after en.
+    task automatic sar_near_edge(input string name, input real c, input real offset, input real lead);
+        real fire_after;
+        fire_after      = (core.start_periods + 2.5) * 1000.0 * (2.0 + 4.5 * c);
+        core.time_scale = (3.0 * CLK_PERIOD + offset - en_delay) / fire_after;
+        core.pd_lead    = lead;
+        normal(name, c);
+        check(fires_near_edge == 5, $sformatf("%s: %0d of 5 fires near a clk edge", name, fires_near_edge));
+        core.time_scale = 1.0;
+        core.pd_lead    = 3.0;
     endtask
 
     // ------------------------------------------------------------
@@ -206,15 +247,24 @@ module riccap_ctrl_tb;
         normal("5.8 pF", 5.8);
         normal("6.5 pF", 6.5);
 
+        for (int i = 0; i < 50; i++)
+            normal($sformatf("span, %0.2f pF", 1.55 + 0.1 * i), 1.55 + 0.1 * i);
+
         core.idle_level = 1'b0;
         normal("4.0 pF, ring_clk idle low", 4.0);
         core.idle_level = 1'b1;
 
-        // Slowest ring, 55 us at 6.5 pF
-        core.time_scale = 55.0e3 / core.period_ns(6.5);
+        // Slowest ring
+        core.time_scale = SLOWEST / core.period_ns(6.5);
         normal("6.5 pF, slowest ring", 6.5);
         normal("1.6 pF, slowest ring", 1.6);
         core.time_scale = 1.0;
+
+        // Third peak against a clk edge
+        sar_near_edge("SAR fire 2 ns before clk", 5.0, -2.0, 3.0);
+        sar_near_edge("SAR fire 1 ns after clk, pd_q before", 5.0, 1.0, 3.0);
+        sar_near_edge("SAR pd_q 1 ns after fire and clk", 5.0, -0.5, -1.0);
+        sar_near_edge("SAR pd_q 1 ns after fire, 2.2 pF", 2.2, -0.5, -1.0);
 
         // Start while busy
         starts_before = starts;
@@ -244,25 +294,53 @@ module riccap_ctrl_tb;
         join
         check(starts == starts_before + 1 && busy === 1'b0, "start held high: one conversion");
 
-        // Reset in the SAR pass and in the delta-sigma pass
-        for (int i = 0; i < 2; i++) begin
+        // Reset in each state
+        for (int i = 0; i < 5; i++) begin
+            string name;
+            bit    in_state;
             core.c_sensor = 4.0;
-            fork
+            name = i == 0 ? "reset in IDLE"     :
+                   i == 1 ? "reset in SAR_LOAD" :
+                   i == 2 ? "reset in SAR_WAIT" :
+                   i == 3 ? "reset in DSM_LOAD" : "reset in DSM_RUN";
+            if (i == 0) begin
                 convert(took);
-                begin
-                    #(i == 0 ? 300.0e3 : 2.0e6);
-                    rst_n = 1'b0;
-                end
-            join_any
+                in_state = busy === 1'b0 && ready === 1'b1 && count !== 8'd0;
+            end else begin
+                fork
+                    convert(took);
+                    begin
+                        case (i)
+                            1: @(posedge busy);
+                            2: @(posedge en);
+                            3: @(posedge dsm);
+                            4: begin
+                                do @(posedge en); while (dsm !== 1'b1);
+                                #(1.0e6);
+                            end
+                        endcase
+                        #(CLK_PERIOD / 4.0);
+                    end
+                join_any
+                disable fork;
+                start = 1'b0;
+                case (i)
+                    1: in_state = busy && sar && !en;
+                    2: in_state = busy && sar && en;
+                    3: in_state = busy && dsm && !en;
+                    4: in_state = busy && dsm && en;
+                endcase
+            end
+            check(in_state, {name, ": state reached"});
+            rst_n = 1'b0;
             #10;
-            expect_reset_values(i == 0 ? "reset in SAR" : "reset in delta-sigma");
+            expect_reset_values(name);
             #(2.5 * CLK_PERIOD);
-            expect_reset_values(i == 0 ? "reset in SAR, held" : "reset in delta-sigma, held");
-            disable fork;
+            expect_reset_values({name, ", held"});
             rst_n = 1'b1;
             #(3.0 * CLK_PERIOD);
-            check(busy === 1'b0 && en === 1'b0, "idle after reset");
-            normal(i == 0 ? "after reset in SAR" : "after reset in delta-sigma", 4.0);
+            check(busy === 1'b0 && en === 1'b0, {name, ": idle after release"});
+            normal({"after ", name}, 4.0);
         end
 
         // test toggled during the conversion
@@ -292,27 +370,39 @@ module riccap_ctrl_tb;
         test = 1'b0;
 
         // Out of span
-        core.c_sensor = 0.3;
+        core.c_sensor = 0.2;
         convert(took);
-        expect_range("open sensor", 0, 0, took);
+        expect_range("open sensor, 0.2 pF", 0, 0, 1'b1, took);
 
-        core.c_sensor = 8.0;
+        core.c_sensor = 1.0;
         convert(took);
-        expect_range("8 pF", 31, 128, took);
-
-        core.c_sensor = 7.0;
-        convert(took);
-        expect_range("7 pF, slip after counting", 31, 128, took);
+        expect_range("1.0 pF", 0, 0, 1'b1, took);
 
         core.c_sensor = 1.45;
         convert(took);
-        expect_range("1.45 pF, slip after counting", 0, 0, took);
+        expect_range("1.45 pF, slip after counting", 0, 0, 1'b1, took);
+
+        core.c_sensor = 1.495;
+        convert(took);
+        expect_range("1.495 pF, no slip", 0, 0, 1'b0, took);
+
+        core.c_sensor = 6.8;
+        convert(took);
+        expect_range("6.8 pF, no slip", 31, 128, 1'b0, took);
+
+        core.c_sensor = 7.0;
+        convert(took);
+        expect_range("7.0 pF", 31, 128, 1'b1, took);
+
+        core.c_sensor = 8.0;
+        convert(took);
+        expect_range("8 pF", 31, 128, 1'b1, took);
 
         // Faults
         core.c_sensor = 4.0;
         core.shorted  = 1'b1;
         convert(took);
-        expect_fault("shorted sensor", 12.0 * CLK_PERIOD, took);
+        expect_fault("shorted sensor", 15.0 * CLK_PERIOD, took);
         core.shorted  = 1'b0;
 
         core.stall_peak = 50;
@@ -320,10 +410,22 @@ module riccap_ctrl_tb;
         expect_fault("ring stops in delta-sigma", FRAME, took);
         core.stall_peak = 0;
 
+        for (int peak = 24; peak <= 120; peak += 24) begin
+            core.upset_peak  = peak;
+            core.upset_extra = 1'b1;
+            convert(took);
+            expect_fault($sformatf("extra sensor peak %0d at balance", peak), FRAME, took);
+
+            core.upset_extra = 1'b0;
+            convert(took);
+            expect_fault($sformatf("missing sensor peak %0d at balance", peak), FRAME, took);
+        end
+        core.upset_peak = 0;
+
         normal("after faults", 4.0);
 
         $display("checks = %0d", checks);
-        if (checks < 100)
+        if (checks < 12000)
             $fatal(1, "too few checks ran");
         $display("failures = %0d", failures);
         $finish;
