@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL   := /bin/bash
-PYTHON  ?= python3
+PYTHON  ?= build/venv/bin/python
 CONFIG  := signoff/riccap.toml
 RTL     := build/rtl
 CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -177,12 +177,17 @@ def logic_power_uw(folder):
     return float(match[1])
 
 
+def valid(values):
+    """A conversion counts only if ready rose with neither fault nor range."""
+    return values["ready"] > 0.5 and values["fault"] < 0.5 and values["range_flag"] < 0.5
+
+
 def figures(values, terms, logic_uw):
     """The bench's printed figures, from the run's values and the reading's terms."""
+    if not valid(values):
+        return {}
     analog = values["supply_v"] * values["charge_c"] / FRAME_S * 1e6
     found = {"analog_power_uw": analog, "logic_power_uw": logic_uw, "power_uw": analog + logic_uw}
-    if values["ready"] < 0.5 or values["fault"] > 0.5:
-        return found
     if "t_ready" not in values:
         raise ReadingError("run.log lacks t_ready")
     result = reading(int(round(values["code"])), int(round(values["count"])), terms)
@@ -211,8 +216,10 @@ def main(argv):
     ca, dw = kit_cap_parameters(os.environ.get("SIGNOFF_CAP", "typ"))
     terms = dac_terms(netlist.read_text(errors="replace"), ca, dw)
     found = figures(values, terms, logic_power_uw(folder))
-    if "reading_ff" not in found:
-        print("note: ready did not rise within the frame, so no reading is given")
+    if not found:
+        flags = [name for name, bad in (("ready low", values["ready"] < 0.5), ("fault", values["fault"] > 0.5),
+                                        ("range", values["range_flag"] > 0.5)) if bad]
+        print(f"note: {', '.join(flags)} at the end of the frame, so no reading, error or power is given")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -106,12 +106,16 @@ def test_test_mode_error_against_test_capacitor():
     assert "error_ff" not in found
 
 
-def test_no_reading_without_ready():
+@pytest.mark.parametrize("flag, level", [("ready", 0), ("fault", 1), ("range_flag", 1)])
+def test_no_figure_with_a_flag_alone(flag, level):
     terms = reading.dac_terms(NETLIST, CA, DW)
-    values = {"ready": 0, "fault": 1, "range_flag": 0, "code": 0, "count": 0, "t_start": 0,
+    values = {"ready": 1, "fault": 0, "range_flag": 0, "code": 15, "count": 43, "t_start": 0, "t_ready": 3e-3,
               "charge_c": 1e-9, "supply_v": 1.8, "test_mode": 0, "csense": 4e-12}
-    found = reading.figures(values, terms, 0)
-    assert "error_ff" not in found and "reading_ff" not in found
+    assert "error_ff" in reading.figures(values, terms, 0)
+    values[flag] = level
+    assert reading.figures(values, terms, 0) == {}
+    values["test_mode"] = 1
+    assert reading.figures(values, terms, 0) == {}
 
 
 def test_branch_on_two_controls_fails():
