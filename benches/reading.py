@@ -182,6 +182,18 @@ def valid(values):
     return values["ready"] > 0.5 and values["fault"] < 0.5 and values["range_flag"] < 0.5
 
 
+def span_flags(values):
+    """Whether the conversion flagged a sensor below or above the span: range with
+    the count clipped to that end, or fault. Both stay 0 if ready never rose."""
+    if values["ready"] < 0.5:
+        return {"flag_below": 0, "flag_above": 0}
+    fault = values["fault"] > 0.5
+    clipped = values["range_flag"] > 0.5
+    count = int(round(values["count"]))
+    return {"flag_below": int(fault or (clipped and count == 0)),
+            "flag_above": int(fault or (clipped and count == DECISIONS))}
+
+
 def figures(values, terms, logic_uw):
     """The bench's printed figures, from the run's values and the reading's terms."""
     if not valid(values):
@@ -216,6 +228,8 @@ def main(argv):
     ca, dw = kit_cap_parameters(os.environ.get("SIGNOFF_CAP", "typ"))
     terms = dac_terms(netlist.read_text(errors="replace"), ca, dw)
     found = figures(values, terms, logic_power_uw(folder))
+    for name, value in span_flags(values).items():
+        print(f"{name} = {value}")
     if not found:
         flags = [name for name, bad in (("ready low", values["ready"] < 0.5), ("fault", values["fault"] > 0.5),
                                         ("range", values["range_flag"] > 0.5)) if bad]

@@ -5,7 +5,7 @@
 .include cco.sp
 .include cap_dac.sp
 
-.subckt ring_pair en en_b test test_b code0 code1 code2 code3 code4 sar step sensor pk_s pk_r vdd vss
+.subckt ring_pair en en_b test test_b code0 code1 code2 code3 code4 sar step step_s sensor pk_s pk_r vdd vss
 
 * ---------------------------------------------------------------- rings
 * Pair A of the sensor ring is the sensor, pair B the test capacitor. The
@@ -15,9 +15,11 @@ xreference  en en_b vdd    vss   ref      spare_plate pk_r  vdd vss  cco
 
 * ---------------------------------------------------------------- loads
 * The sensor ring sees its array replica on whichever load pair is selected.
+* Its step branch follows step_s, retimed on the sensor's own valley, so each
+* ring takes its step switch's charge at its own turn-around.
 xdac           ref         code0 code1 code2 code3 code4 sar step en_b vdd vss  cap_dac
-xreplica       sensor      code0 code1 code2 code3 code4 sar step en_b vdd vss  cap_replica
-xreplica_test  test_plate  code0 code1 code2 code3 code4 sar step en_b vdd vss  cap_replica
+xreplica       sensor      code0 code1 code2 code3 code4 sar step_s en_b vdd vss  cap_replica
+xreplica_test  test_plate  code0 code1 code2 code3 code4 sar step_s en_b vdd vss  cap_replica
 
 * 4.0 pF at typical: ca (w + dw)^2 with ca 2 fF/um2 and dw 0.15 um
 xtest_cap  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57

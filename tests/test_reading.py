@@ -118,6 +118,20 @@ def test_no_figure_with_a_flag_alone(flag, level):
     assert reading.figures(values, terms, 0) == {}
 
 
+@pytest.mark.parametrize("ready, fault, range_flag, count, below, above", [
+    (1, 0, 1, 0, 1, 0),
+    (1, 0, 1, 128, 0, 1),
+    (1, 1, 0, 0, 1, 1),
+    (1, 0, 0, 0, 0, 0),
+    (1, 0, 0, 128, 0, 0),
+    (1, 0, 1, 64, 0, 0),
+    (0, 1, 1, 0, 0, 0),
+])
+def test_span_flags_need_the_right_end(ready, fault, range_flag, count, below, above):
+    values = {"ready": ready, "fault": fault, "range_flag": range_flag, "count": count}
+    assert reading.span_flags(values) == {"flag_below": below, "flag_above": above}
+
+
 def test_branch_on_two_controls_fails():
     text = NETLIST.replace("xbit0 ref code0 en_b", "xbit0 ref code0 sar")
     with pytest.raises(reading.ReadingError):
