@@ -10,7 +10,7 @@ CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATES   := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all build unit rtl-tests logic-reset signoff test clean
+.PHONY: all build unit rtl-tests logic-reset signoff test crossings clean
 
 # ---------------------------------------------------------------- one conversion
 all: build
@@ -62,6 +62,10 @@ signoff: build
 	signoff run $(CONFIG)
 
 test: build unit rtl-tests signoff
+
+# Block benches at the corner crossings, outside CI; writes doc/crossings.md
+crossings:
+	bash tools/crossings.sh
 
 clean:
 	rm -rf build

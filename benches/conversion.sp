@@ -11,24 +11,26 @@ conversion: one whole 10 ms frame of riccap, transistors with the logic in the l
 .param vdd       = 1.8
 .param csense    = 4p
 .param test_mode = 0
+.param shorted   = 0
 .param t_reset   = 40u
 .param t_start   = 100u
 .param frame     = 10m
 .param t_clk     = {1 / 32768}
+.param t_max     = 20n
 .csparam t_start = {t_start}
 .csparam frame   = {frame}
 .csparam t_end   = {t_start + frame}
+.csparam t_clk   = {t_clk}
+.csparam t_max   = {t_max}
 .csparam csense  = {csense}
 .csparam test_mode = {test_mode}
 
 * ---------------------------------------------------------------- options
-* The kit's flops have nodes of a few aF, whose charge the default step
-* control never sees, so a whole clock edge can fall inside one time step and
-* the flops then flip at random. The tight charge tolerance and trtol resolve
-* every edge. Gear keeps the supply current from ringing. KLU is faster, but it
-* gave another delta-sigma bit sequence than the sparse solver on the same
-* deck, so the sparse solver is kept.
-.option method=gear chgtol=1e-16 trtol=1
+* Every time step is held to t_max, because a longer step swallows a ring's
+* turn-around and shortens its period by up to 15 % (doc/notes). Gear keeps
+* the supply current from ringing. KLU took a quarter less time than the
+* sparse solver for the same points.
+.option method=gear klu
 
 * ---------------------------------------------------------------- sources
 vsup     vdd      0  {vdd}
@@ -47,12 +49,13 @@ crst     rst_pin    0  50f
 cstart   start_pin  0  50f
 ctest    test_pin   0  50f
 
-* Sensor behind 100 ohm of pad and wiring
+* Sensor behind 100 ohm of pad and wiring, or shorted to vss
 rsense   sensor      sensor_cap  100
 csense   sensor_cap  0           {csense}
+rshort   sensor_cap  0           {shorted > 0.5 ? 1 : 1e15}
 
 * ---------------------------------------------------------------- DUT
-xcore  en sar dsm code0 code1 code2 code3 code4 test_sel pd_q fire slip ring_clk sensor vdd 0  riccap_core
+xcore  en sar dsm code0 code1 code2 code3 code4 test_sel pd_q fire slip_r slip_s ring_clk sensor vdd 0  riccap_core
 
 * ---------------------------------------------------------------- logic
 * The gate netlist of riccap_ctrl runs in Icarus and dumps its activity for
@@ -61,9 +64,9 @@ xcore  en sar dsm code0 code1 code2 code3 code4 test_sel pd_q fire slip ring_clk
 .model from_logic  dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model ctrl_logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/riccap_cosim.vvp" "+vcd+frame.vcd"]
 
-ain   [clk_pin rst_pin start_pin test_pin pd_q fire slip ring_clk]
-+     [d_clk d_rst_n d_start d_test d_pd_q d_fire d_slip d_ring_clk]  to_logic
-alogic [d_clk d_rst_n d_start d_test d_pd_q d_fire d_slip d_ring_clk]
+ain   [clk_pin rst_pin start_pin test_pin pd_q fire slip_r slip_s ring_clk]
++     [d_clk d_rst_n d_start d_test d_pd_q d_fire d_slip_r d_slip_s d_ring_clk]  to_logic
+alogic [d_clk d_rst_n d_start d_test d_pd_q d_fire d_slip_r d_slip_s d_ring_clk]
 +      [d_en d_sar d_dsm d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_test_sel d_busy d_ready
 +       d_code4 d_code3 d_code2 d_code1 d_code0 d_count7 d_count6 d_count5 d_count4
 +       d_count3 d_count2 d_count1 d_count0 d_range d_fault d_bitstream d_bit_clk]  ctrl_logic
@@ -77,13 +80,30 @@ aresult [d_busy d_ready d_code4 d_code3 d_code2 d_code1 d_code0 d_count7 d_count
 +        count1 count0 range fault]  from_logic
 
 * ---------------------------------------------------------------- measures
+* The run stops three clk periods after ready, with the rings stopped. The
+* rest of the frame is idle, so its charge is the supply current of the last
+* two clk periods times the time left. A frame whose ready never rises runs
+* to its end.
 .control
 save v(vdd) v(ready) v(fault) v(range) v(busy) i(vsup) v(out0) v(out1) v(out2) v(out3) v(out4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
-tran 1u $&t_end
-meas tran charge_a  integ i(vsup) from=$&t_start to=$&t_end
-meas tran supply_v  find v(vdd) at=$&t_start
-meas tran t_ready   when v(ready)=0.8 rise=1
++ v(en) v(sar) v(dsm) v(pd_q) v(fire) v(slip_r) v(slip_s) v(ring_clk)
++ v(xcore.pk_s) v(xcore.pk_r) v(xcore.step) v(xcore.step_s) v(sensor) v(xcore.xpair.ref)
+stop when v(ready) > 0.9
+tran 1u $&t_end 0 $&t_max
+let t_stop = time[length(time) - 1]
+if t_stop < t_end - 1u
+  let t_stop = t_stop + 3 * t_clk
+  delete 1
+  stop when time > $&t_stop
+  resume
+end
+let t_stop = time[length(time) - 1]
+let t_idle = t_stop - 2 * t_clk
+meas tran charge_run   integ i(vsup) from=$&t_start to=$&t_stop
+meas tran charge_idle  integ i(vsup) from=$&t_idle  to=$&t_stop
+meas tran supply_v     find v(vdd) at=$&t_start
+meas tran t_ready      when v(ready)=0.8 rise=1
 let last = length(v(ready)) - 1
 let ready = v(ready)[last] gt 0.8
 let fault = v(fault)[last] gt 0.8
@@ -100,7 +120,8 @@ foreach bit 0 1 2 3 4 5 6 7
   let count = count + weight * (v(count$bit)[last] gt 0.8)
   let weight = weight * 2
 end
-let charge_c = -charge_a
+let charge_c = -(charge_run + charge_idle / (2 * t_clk) * (t_end - t_stop))
+write conversion.raw
 print ready
 print fault
 print range_flag
@@ -108,6 +129,7 @@ print code
 print count
 print charge_c
 print t_start
+print t_stop
 print csense
 print test_mode
 .endc

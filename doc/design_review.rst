@@ -112,3 +112,167 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - PSRR at every corner plus the 30-sample run at typical, a separate
        agreement bench, faults aimed at short benches, rows longest first.
      - CI's own time, recorded in the README.
+   * - 12
+     - The delta-sigma detector sampled the reference's output level, which is
+       high for 10 to 14 % of a period. At the slow corner the loop's lead
+       leaves that window at 2.0 pF and below, the step stays off and the
+       reference laps the sensor.
+     - high
+     - A phase-frequency pair, whose unanswered reference peak is taken by a
+       flop on the sensor peak and held for the period. Its range is a whole
+       period either way.
+     - edges bench, ``pd_dead_zone`` and ``pd_crossing_slip`` at every corner;
+       conversion bench at every corner.
+   * - 13
+     - The kit's flops carry no junction areas, and in the whole conversion
+       they changed state with clock, data and reset static (slow, 2.0 pF:
+       fire fell while en was high).
+     - high
+     - Own flops with junction areas and a load on every storage node. A
+       flop still flipped in the step where a ring's Schmitt trigger began to
+       regenerate, so the conversion deck runs at a tighter tolerance
+       (``doc/notes/pd-upsets-at-ring-edges.md``).
+     - edges bench, ``pd_unclocked`` at every corner; the conversion's logic
+       dump read at each corner.
+   * - 14
+     - fire reached the logic through two buffers while the decision passed a
+       flop and a multiplexer, so a clk edge between them kept a stale bit.
+     - high
+     - fire is taken on the sensor valley after the third peak, microseconds
+       after the decision, and the logic takes pd_q on the falling clk edge
+       after it first sees fire.
+     - edges bench, ``pd_sar_margin``; logic testbench cases with fire 2 ns
+       before and 1 ns after a clk edge, and pd_q 1 ns after fire.
+   * - 15
+     - The count clipped by a majority of the decisions before the slip, so
+       7.0 pF clipped to 0.
+     - high
+     - slip_r and slip_s apart. A reference slip clips to 128 and a sensor
+       slip to 0.
+     - logic testbench (0.2, 1.0, 1.45, 7.0 and 8 pF); conversion bench rows
+       ``span_open``, ``span_below``, ``span_above``, ``span_far_above`` and
+       ``span_shorted`` at the typical corner.
+   * - 16
+     - The post script printed a reading whenever ready rose without fault,
+       and the power before ready was checked, so clipped and stalled frames
+       passed rows.
+     - high
+     - No reading, error or power unless ready rose with neither fault nor
+       range.
+     - ``tests/test_reading.py``, one case for each flag alone.
+   * - 17
+     - A wildcard pending row hid every met row of the specification.
+     - high
+     - One pending row for each failing item, with its best figure.
+     - ``signoff/pending``.
+   * - 18
+     - The balance bench used code 15 at every corner, 13 % off balance at
+       the slow and fast corners.
+     - medium
+     - Each corner's balance code and step weight from its MIM values
+       (code 15 and 0.333 typical, 12 and 0.380 slow, 18 and 0.628 fast).
+     - balance bench, ``balance_psrr`` at every corner.
+   * - 19
+     - The replica step branch followed the reference's retimed step, so its
+       channel charge landed on the sensor's ramp.
+     - medium
+     - The replica step is retimed on the sensor's own valley (step_s).
+     - conversion bench, ``reading_accuracy``.
+   * - 20
+     - bit_clk also strobed the eight uncounted decisions.
+     - medium
+     - bit_clk strobes the 128 counted decisions only.
+     - logic testbench, strobe count and strobed sum against count in every
+       normal conversion.
+   * - 21
+     - The stand-in core of the logic testbench set pd_q before fire, never
+       folded back and started a period early, so faults 14 and 15 passed.
+     - medium
+     - The stand-in has the phase-frequency detector, fire at the valley after
+       the third peak, pd_q a set time before or after fire, and the first
+       peak 1.5 periods after en.
+     - logic testbench.
+   * - 22
+     - A whole conversion took over 54 CPU minutes, and CI took 7219 s.
+     - medium
+     - Own flops, a 20 ns step ceiling, KLU, and a run that stops three clk
+       periods after ready. The balance bench stops by count of periods, and
+       the planted fault aims at a short start-up bench.
+     - README bench table; ``ci_time`` in ``signoff/pending``.
+   * - 23
+     - With a whole-period detector one lost or extra peak shifts the count
+       by tens, or reads as range.
+     - high
+     - range only if every decision before the slip had its sign, fault
+       otherwise. A run of one sign over twice the longest earlier run of that
+       sign plus two also sets fault.
+     - edges bench, ``pd_extra_peak`` and ``pd_missing_peak``; logic
+       testbench, extra and missing peaks at five points of the pass.
+   * - 24
+     - "Has peaked since the last sensor peak" gives 1 on every balanced cycle
+       with the reference lagging.
+     - high
+     - The bit is an unanswered reference peak, taken by an edge-triggered
+       flop on the sensor peak.
+     - edges bench, ``pd_dead_zone``.
+   * - 25
+     - Near code 0 at the slow corner the lead reaches the reference's valley,
+       and the step lands a period late.
+     - medium
+     - The decision is taken on the sensor peak, so the retiming flop on the
+       reference valley has the lead less the output-high time in hand.
+     - conversion bench at 2.0 pF, slow corner; the model's residue sweep is
+       *open*.
+   * - 26
+     - A sensor just outside the span may not slip within the pass, and read
+       the span's end with range clear.
+     - medium
+     - A count of 0 or 128 also sets range.
+     - logic testbench (1.495 and 6.8 pF).
+   * - 27
+     - On a slip the strobes stop while count is forced to 128.
+     - medium
+     - The strobes sum to count whenever range is clear.
+     - logic testbench (7.0 pF and 8 pF cases).
+
+3 Second reading of the plan
+============================
+
+The four cases below came from a second reading of the plan, without
+simulation. Each was checked against the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A slip detector that flags two peaks of one ring with none of the other
+       between them fires at every crossing of the phases (S1 R1 R2 S2).
+     - high
+     - The phase-frequency pair pairs R2 with S2, so only a difference of two
+       in the running peak counts raises slip.
+     - edges bench, ``pd_crossing_slip``.
+   * - R2
+     - A signed supply or agreement figure passes a large change of the
+       wrong sign.
+     - medium
+     - psrr_pct is an absolute value. frac_error must be one too.
+     - balance bench; the agreement bench is *open*.
+   * - R3
+     - In TEST mode the sensor node's replicas are disconnected, so the
+       one-point trim adds the array's parasitics to every later reading.
+     - medium
+     - The test capacitor's node carries its own replica branches, driven by
+       the same code bits.
+     - conversion bench, ``test_reading``.
+   * - R4
+     - bit_clk carried the SAR steps' and the start's valleys, so a tester
+       could not tell which bits are counted.
+     - medium
+     - bit_clk strobes exactly the counted decisions.
+     - logic testbench.
