@@ -313,7 +313,9 @@ def check_sar(times, columns, supply, transitions, reference, sensor, start, sto
 
 # ---------------------------------------------------------------- figures
 def figures(results):
-    checked = [pair for result in results.values() for pair in result["checked"]]
+    # The dead zone is read from the runs that sweep the lead. After an injected
+    # peak the pair holds a whole period's error until the slip ends the pass.
+    checked = [pair for name in CROSSING_RUNS for pair in results[name]["checked"]]
     delays = [delay for result in results.values() for delay in result["delays"]]
     sar = [results[name] for name in SAR_RUNS]
     return {

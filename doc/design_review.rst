@@ -96,8 +96,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - medium
      - A slip detector in the phase detector, count clipped to 0 or 128, and
        the range output.
-     - logic testbench (open sensor, 8 pF, shorted sensor); the same cases on
-       the transistors are *open*.
+     - logic testbench (open sensor, 1.0, 7.0 and 8 pF, shorted sensor);
+       conversion bench rows ``span_open``, ``span_below``, ``span_above``,
+       ``span_far_above`` and ``span_shorted`` at the typical corner.
    * - 10
      - pd_q changes 0.3 to 0.4 ns after the sensor peak edge that also clocked
        the counter, a race that timing analysis cannot see.

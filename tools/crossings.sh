@@ -12,14 +12,17 @@ out=build/crossings
 jobs=${JOBS:-4}
 
 # ---------------------------------------------------------------- runs
-rm -rf "$out"
-mkdir -p "$out"
-for corner in $corners; do
-  for bench in $benches; do
-    echo "$bench $corner"
-  done
-done | xargs -P "$jobs" -L 1 bash -c \
-  'signoff sim '"$config"' "$0" --corner "$1" --samples 0 --out '"$out"'/"$0-$1" > '"$out"'/"$0-$1".log 2>&1 || true'
+# TABLE_ONLY=1 rewrites the table from the runs already in build/crossings.
+if [ -z "${TABLE_ONLY:-}" ]; then
+  rm -rf "$out"
+  mkdir -p "$out"
+  for corner in $corners; do
+    for bench in $benches; do
+      echo "$bench $corner"
+    done
+  done | xargs -P "$jobs" -L 1 bash -c \
+    'signoff sim '"$config"' "$0" --corner "$1" --samples 0 --out '"$out"'/"$0-$1" > '"$out"'/"$0-$1".log 2>&1 || true'
+fi
 
 # ---------------------------------------------------------------- table
 figure() {
@@ -35,7 +38,7 @@ figure() {
   echo "signoff sim runs of tools/crossings.toml, on the schematic. A cell that"
   echo "reads \"no figure\" is a run that printed none; its log is in build/crossings."
   echo
-  echo "| Corner | Process | Supply | Temp | R, C | startup_us | ratio_pct | psrr_pct | unclocked_changes | wrong_decisions | crossing_slip | sar_errors |"
+  echo "| Corner | Process | Supply | Temp | R, C | startup_us | ratio_pct | psrr_pct | unclocked_changes | dead_zone_ns | crossing_slip | sar_errors |"
   echo "|---|---|---|---|---|---|---|---|---|---|---|---|"
   for corner in $corners; do
     settings=$(awk -v name="\"$corner\"" '
@@ -48,7 +51,7 @@ figure() {
     read -r process vdd temp res cap <<< "$settings"
     echo "| $corner | $process | $vdd V | $temp C | $res, $cap | $(figure startup "$corner" startup_us) |" \
          "$(figure balance "$corner" ratio_pct) | $(figure balance "$corner" psrr_pct) |" \
-         "$(figure edges "$corner" unclocked_changes) | $(figure edges "$corner" wrong_decisions) |" \
+         "$(figure edges "$corner" unclocked_changes) | $(figure edges "$corner" dead_zone_ns) |" \
          "$(figure edges "$corner" crossing_slip) | $(figure edges "$corner" sar_errors) |"
   done
 } > doc/crossings.md
