@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 # ---------------------------------------------------------------- one conversion
 all: build
-	signoff sim $(CONFIG) conversion --corner tt --at csense=4p
+	signoff sim $(CONFIG) conversion --corner tt --samples 0 --at csense=4p --at test_mode=0 --at shorted=0
 
 # ---------------------------------------------------------------- logic
 build: $(RTL)/riccap_ctrl.v $(RTL)/riccap_cosim.vvp

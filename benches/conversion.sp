@@ -80,10 +80,10 @@ aresult [d_busy d_ready d_code4 d_code3 d_code2 d_code1 d_code0 d_count7 d_count
 +        count1 count0 range fault]  from_logic
 
 * ---------------------------------------------------------------- measures
-* The run stops three clk periods after ready, with the rings stopped. The
-* rest of the frame is idle, so its charge is the supply current of the last
-* two clk periods times the time left. A frame whose ready never rises runs
-* to its end.
+* The run stops when ready rises, which stops the rings in the same clk
+* edge. The rest of the frame is idle, so its charge is taken as the supply
+* current of the last clk period before start, in the same idle state, times
+* the time left. A frame whose ready never rises runs to its end.
 .control
 save v(vdd) v(ready) v(fault) v(range) v(busy) i(vsup) v(out0) v(out1) v(out2) v(out3) v(out4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
@@ -92,16 +92,9 @@ save v(vdd) v(ready) v(fault) v(range) v(busy) i(vsup) v(out0) v(out1) v(out2) v
 stop when v(ready) > 0.9
 tran 1u $&t_end 0 $&t_max
 let t_stop = time[length(time) - 1]
-if t_stop < t_end - 1u
-  let t_stop = t_stop + 3 * t_clk
-  delete 1
-  stop when time > $&t_stop
-  resume
-end
-let t_stop = time[length(time) - 1]
-let t_idle = t_stop - 2 * t_clk
+let t_idle = t_start - t_clk
 meas tran charge_run   integ i(vsup) from=$&t_start to=$&t_stop
-meas tran charge_idle  integ i(vsup) from=$&t_idle  to=$&t_stop
+meas tran charge_idle  integ i(vsup) from=$&t_idle  to=$&t_start
 meas tran supply_v     find v(vdd) at=$&t_start
 meas tran t_ready      when v(ready)=0.8 rise=1
 let last = length(v(ready)) - 1
@@ -120,7 +113,7 @@ foreach bit 0 1 2 3 4 5 6 7
   let count = count + weight * (v(count$bit)[last] gt 0.8)
   let weight = weight * 2
 end
-let charge_c = -(charge_run + charge_idle / (2 * t_clk) * (t_end - t_stop))
+let charge_c = -(charge_run + charge_idle / t_clk * (t_end - t_stop))
 write conversion.raw
 print ready
 print fault

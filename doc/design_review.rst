@@ -130,9 +130,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        fire fell while en was high).
      - high
      - Own flops with junction areas and a load on every storage node. A
-       flop still flipped in the step where a ring's Schmitt trigger began to
-       regenerate, so the conversion deck runs at a tighter tolerance
-       (``doc/notes/pd-upsets-at-ring-edges.md``).
+       held flop still flipped in the step where a ring's Schmitt trigger
+       began to regenerate, so every keeper is 8 um long and reset clamps
+       each closed latch (``doc/notes/pd-flop-upsets-in-long-steps.md``).
      - edges bench, ``pd_unclocked`` at every corner; the conversion's logic
        dump read at each corner.
    * - 14
@@ -196,10 +196,12 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
    * - 22
      - A whole conversion took over 54 CPU minutes, and CI took 7219 s.
      - medium
-     - Own flops, a 20 ns step ceiling, KLU, and a run that stops three clk
-       periods after ready. The balance bench stops by count of periods, and
-       the planted fault aims at a short start-up bench.
-     - README bench table; ``ci_time`` in ``signoff/pending``.
+     - Own flops at default tolerances, a 20 ns step ceiling, KLU, and a run
+       that stops when ready rises. The balance bench stops by count of
+       periods, and the planted fault aims at a short start-up bench. A
+       conversion still takes about 48 CPU minutes at the typical corner.
+     - README bench table; ``conversion_cpu`` and ``ci_time`` in
+       ``signoff/pending``.
    * - 23
      - With a whole-period detector one lost or extra peak shifts the count
        by tens, or reads as range.

@@ -26,5 +26,6 @@ The conversion deck holds every step to 20 ns (the tran command's fourth
 argument), which keeps the ratio within 0.05 % of the reltol=1e-5 run, and
 uses KLU, which took 25 % less time for the same points. A 20 ns ceiling
 over the idle rest of the frame would cost as much as the conversion, so the
-run stops three clk periods after ready, and the idle charge is the supply
-current of its last two clk periods times the time left in the frame.
+run stops when ready rises, and the idle charge is the supply current of the
+last clk period before start, in the same idle state, times the time left in
+the frame.

@@ -14,3 +14,11 @@ a rare flop upset left by the simulator's step control (the slip flops hold
 once set, so one upset is enough), and a reset race in the phase-frequency pair
 that the delay gate on its reset has not removed. The reading rows stay open
 until the cause is found.
+
+The cause was the first of the two. A rerun of the 2.0 pF conversion with the
+detector's nodes saved showed the phase flop, the lead_s flop and the held_s
+latch rising together in one 1.67 ns step while the sensor output stayed
+high. The detector is now built from own cells (doc/notes/pd-flop-upsets-in-long-steps.md),
+and the 2.0, 4.0, 5.0 and 5.8 pF and TEST-mode conversions at the typical
+corner ran their delta-sigma passes with no slip, each with 128 strobes whose
+ones equal count.
