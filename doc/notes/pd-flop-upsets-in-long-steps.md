@@ -28,7 +28,13 @@ is below the storage node's C/h over a step of up to 20 ns, and the flipped
 solution no longer exists. The weak keepers could not clear a storage node
 within the phase-frequency pair's reset pulse, which set the pair again and
 made it oscillate (fast corner, 15.37 us), so reset now clamps both storage
-nodes of every flop directly. With both changes the SAR and delta-sigma
-probes of the ring pair with the detector ran with no flop change outside its
-own clock or reset at tt, slow and fast, at the default tolerances with the
-20 ns step ceiling.
+nodes of every flop. A first clamp on the master's node fought the open
+master's input gate while en was low, which pulled the counters' decodes to
+mid-rail and drew a static current, so each clamp now acts only while its
+latch is closed.
+
+With both changes, at the default tolerances and the 20 ns step ceiling, no
+flop changed outside its own clock or reset in the SAR probe of the ring pair
+with the detector at tt, slow and fast (90 us each, which at slow ends before
+the third peak), in the delta-sigma probe at tt (250 us), or in the edges
+bench at tt, slow, fast and the five crossing corners.
