@@ -45,8 +45,9 @@ Rows that miss, or are not measured in CI, stand in `signoff/pending`.
 
 The slow and fast corners of the conversion rows were not run to the end.
 The mismatch figures come from the clean-clone CI run of this tree. The
-power figure takes the analog supply charge up to ready and, for the idle rest of the frame, the supply current of the clk period
-before start (6.0 nA). The logic's share is OpenSTA's average over the run up
+power figure takes the analog supply charge up to ready and, for the idle
+rest of the frame, the supply current of the clk period before start
+(6.0 nA). The logic's share is OpenSTA's average over the run up
 to ready, which bounds it from above.
 
 The project's own rows hold the phase detector, the start-up and the sensors
