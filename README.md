@@ -94,7 +94,7 @@ eight cores.
 
 | Bench | Kind | Prints | CPU time |
 |---|---|---|---|
-| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, flag_below, flag_above | 47.8 minutes at tt, 4.0 pF; 3 to 19 minutes for the out-of-span cases |
+| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, flag_below, flag_above | 47.8 minutes at tt, 4.0 pF; 3 to 30 minutes for the out-of-span cases |
 | balance | deck, ring pair at each corner's 4.0 pF code and step weight, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 1 to 1.5 minutes |
 | startup | deck, ring pair released from reset at the corner's 4.0 pF code | startup_us | 4 to 8 seconds |
 | edges | deck, phase detector driven by ring-like edges in both modes, with an extra and a missing peak | unclocked_changes, dead_zone_ns, sar_margin_ns, slip figures | 5 minutes |
