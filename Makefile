@@ -10,7 +10,7 @@ CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATES   := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all build unit rtl-tests logic-reset signoff test crossings clean
+.PHONY: all build layout layout-plot unit rtl-tests logic-reset signoff test crossings clean
 
 # ---------------------------------------------------------------- one conversion
 all: build
@@ -34,6 +34,18 @@ $(RTL)/riccap_cosim.vvp: rtl/riccap_cosim.sv $(RTL)/riccap_ctrl.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s riccap_cosim -o $@ \
 	  rtl/riccap_cosim.sv $(RTL)/riccap_ctrl.v $$models/primitives.v $$models/sky130_fd_sc_hd.v; \
 	status=$$?; rm -rf $$models; exit $$status
+
+# ---------------------------------------------------------------- layout
+# Magic reads stdin once the script stops, so an error must not leave it
+# waiting at its prompt.
+layout:
+	rm -f build/layout/ring_pair.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_pair.tcl < /dev/null
+	test -s build/layout/ring_pair.gds
+
+# Plot for the documents, with the Python that has the klayout module
+layout-plot: layout
+	$(PYTHON_EXE) tools/layout_plot.py
 
 # ---------------------------------------------------------------- tests
 unit:

@@ -6,9 +6,6 @@
 * units is the branch weight in 160 fF units. The switch has one finger a unit,
 * so every bit settles with the same time constant and its fingers keep the
 * width, and the model bin, of the least significant bit.
-*
-* The plate wiring is estimated as a 15 um stub from the switch to its group
-* plus one 10.8 um unit pitch of metal 4 per unit, at 0.1 fF/um.
 .subckt cap_dac_branch common plate bit en_b vdd vss units=1
 
 * local driver
@@ -25,9 +22,6 @@ xswitch_p  common  bit_b  plate vdd  sky130_fd_pr__pfet_01v8 w={max(0.42, 0.5*un
 
 * plate clamp
 xclamp     plate   en_b   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum, a held plate must not droop
-
-* plate wiring
-cwire      plate   vss    {1.5f + 1.08f*units}
 .ends cap_dac_branch
 
 * ---------------------------------------------------------------- reference load

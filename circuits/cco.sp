@@ -31,10 +31,6 @@ xpsb load_b sel_b_n sns    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.25 as=0.29  ad
 * reset clamps
 xnka load_a en_b    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42  $ clears 6.5 pF in 1 us, leaks pA when hot
 xnkb load_b en_b    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42  $ clears 6.5 pF in 1 us, leaks pA when hot
-
-* wire loads
-cdrv drv    vss 2f
-csns sns    vss 2f
 .ends cco_stage
 
 * ---------------------------------------------------------------- schmitt trigger

@@ -21,14 +21,12 @@ xdac           ref         code0 code1 code2 code3 code4 sar step en_b vdd vss  
 xreplica       sensor      code0 code1 code2 code3 code4 sar step_s en_b vdd vss  cap_replica
 xreplica_test  test_plate  code0 code1 code2 code3 code4 sar step_s en_b vdd vss  cap_replica
 
-* 4.0 pF at typical: ca (w + dw)^2 with ca 2 fF/um2 and dw 0.15 um
-xtest_cap  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-
-* ---------------------------------------------------------------- wire loads
-* Estimated until the layout is extracted, equal on both sides.
-cwire_sensor  sensor       vss  10f
-cwire_ref     ref          vss  10f
-cwire_test    test_plate   vss  5f
-cwire_spare   spare_plate  vss  5f
+* 4.0 pF at typical, ca (w + dw)^2 with ca 2 fF/um2 and dw 0.15 um. The kit's
+* generator draws at most 30 um a side, so four units of 22.21 um give the
+* area of one 44.57 um plate.
+xtest_cap0  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xtest_cap1  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xtest_cap2  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xtest_cap3  test_plate vss  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .ends ring_pair

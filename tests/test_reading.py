@@ -185,3 +185,12 @@ xtest_cap plate vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
     stray = text.replace("xu3 plate3 vss", "xu3 plate9 vss")
     with pytest.raises(reading.ReadingError):
         reading.dac_terms(stray, CA, DW)
+
+
+def test_split_test_capacitor_sums_its_units():
+    circuits = Path(__file__).resolve().parents[1] / "circuits"
+    text = "\n".join((circuits / name).read_text() for name in ("cco.sp", "cap_dac.sp", "ring_pair.sp"))
+    terms = reading.dac_terms(text, CA, DW)
+    assert terms["test"] == pytest.approx(4 * CA * (22.21 + DW) ** 2)
+    assert terms["test"] == pytest.approx(CA * (44.57 + DW) ** 2, rel=1e-4)
+    assert terms["code4"] == pytest.approx(16 * CA * (8.795 + DW) ** 2)
