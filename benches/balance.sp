@@ -50,7 +50,10 @@ balance: ring pair at the corner's 4.0 pF code, period ratio and supply change
 * or trtol remove that at 1.5 to 14 times the run time.
 .option method=gear reltol=1e-4
 
-* Each transient ends at the fourth peak edge of both rings.
+* The step-off transient ends at the fourth peak edge of both rings. The
+* step-on transient is paused at the reference's second peak edge by the stop
+* commands below, since autostop waits for every .meas and so for the sensor.
+* Each pause reports these two .meas as failed, and no row reads them.
 .option autostop
 .meas tran last_s when v(pk_s)=0.8 rise=4
 .meas tran last_r when v(pk_r)=0.8 rise=4
@@ -102,11 +105,14 @@ xload_r  pk_r  0 0 vdd_ring vdd_ring  load_r  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- measures
 * Periods are taken over the three cycles after the first peak, which already
-* runs at its steady period. The ratio weighs the reference as the delta-sigma
-* pass does, 1 - f with the step off and f with it on. A ring counts as started
-* only if its load swings 0.25 V or more between its second and third peaks,
-* because a Schmitt trigger without hysteresis still toggles pk while its load
-* chatters inside the window. A supply equal to the corner's own is not rerun.
+* runs at its steady period, and the step-on period over the first of them.
+* The ratio weighs the reference as the delta-sigma pass does, 1 - f with the
+* step off and f with it on. Both rings run in the step-on transient too,
+* because holding the sensor ring still moved the step-on period by 1.3e-4 at
+* the fast corner. A ring counts as started only if its load swings 0.25 V or
+* more between its second and third peaks, because a Schmitt trigger without
+* hysteresis still toggles pk while its load chatters inside the window. A
+* supply equal to the corner's own is not rerun.
 .control
 save v(pk_s) v(pk_r) v(sensor) v(xdut.ref)
 set case = 0
@@ -151,10 +157,18 @@ foreach supply 0 1.6 1.95
     destroy all
 
     alter vstep dc = 1
+    stop when v(pk_r) > 0.8
     tran 20n 400u
+    delete all
+    stop when v(pk_r) < 0.8
+    resume
+    delete all
+    stop when v(pk_r) > 0.8
+    resume
+    delete all
     meas tran up_r     when v(pk_r)=0.8 rise=1
-    meas tran r4       when v(pk_r)=0.8 rise=4
-    let period_on = (r4 - up_r) / 3
+    meas tran r2       when v(pk_r)=0.8 rise=2
+    let period_on = r2 - up_r
     let ratio = 100 * $period_s / ((1 - weight) * $period_off + weight * period_on)
     set ratio_now = "$&ratio"
     destroy all
