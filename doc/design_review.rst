@@ -198,8 +198,11 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - medium
      - Own flops at default tolerances, a 20 ns step ceiling, KLU, and a run
        that stops when ready rises. The balance bench stops by count of
-       periods, and the planted fault aims at a short start-up bench. A
-       conversion still takes about 48 CPU minutes at the typical corner.
+       periods, and its step-on run after one period, and the planted fault
+       aims at a short start-up bench. Bypass and longer step ceilings were
+       tried and not kept. A conversion still takes 48 to 75 CPU minutes at
+       the typical corner, depending on the machine's load, so CI stops
+       conversions after five minutes.
      - README bench table; ``conversion_cpu`` and ``ci_time`` in
        ``signoff/pending``.
    * - 23
@@ -279,3 +282,35 @@ simulation. Each was checked against the circuits as built.
      - medium
      - bit_clk strobes exactly the counted decisions.
      - logic testbench.
+
+4 Layout
+========
+
+The two cases below were found while the ring pair was drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The trigger output of the first drawn cut ran about 100 um of track
+       (42 fF), and the ring's period grew 28 % over the schematic's.
+     - medium
+     - The trigger's devices come first in their rows and its nodes rise
+       beside them, so trip carries 12 fF and the period is 15 % over.
+     - balance bench on the extracted pair, ``ring_pair_psrr``; the slow
+       corner's period budget at 6.5 pF on the extracted pair is *open*.
+   * - L2
+     - The extraction adds about 7.4 fF between the plates of every 8.8 um
+       MIM unit, 4.6 % of its value, so the extracted pair balances 3 % off
+       and a reading would carry that gain error.
+     - high
+     - None in the layout. The excess fits metal 4 over metal 3 counted
+       through the MIM's own top plate. The models configuration simulates
+       the schematic pair until the extraction is settled.
+     - ``riccap_extracted_pair`` in ``signoff/pending``.

@@ -9,3 +9,8 @@ delta-sigma deck did not show.
 
 The conversion deck uses the default sparse solver. The cause inside KLU was
 not looked for.
+
+That was with the kit's flops in the phase detector. With the detector's own
+cells the typical 4.0 pF conversion gives the same code and count (15 and 42,
+128 strobes, no slip) with KLU, and the conversion deck uses KLU again
+(ring-period-step-size.md).
