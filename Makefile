@@ -10,7 +10,7 @@ CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATES   := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all build layout layout-plot unit rtl-tests logic-reset signoff test crossings clean
+.PHONY: all build layout layout-plot unit logic flow signoff test crossings clean
 
 # ---------------------------------------------------------------- one conversion
 all: build
@@ -51,29 +51,34 @@ layout-plot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The stand-in testbench checks the control logic around a behavioural core.
-rtl-tests: $(RTL)/riccap_ctrl.v
-	iverilog -g2012 -o $(RTL)/ctrl_tb.vvp rtl/riccap_ctrl.sv tests/rtl/riccap_core_bhv.sv tests/rtl/riccap_ctrl_tb.sv
-	vvp -n $(RTL)/ctrl_tb.vvp | tee $(RTL)/ctrl_tb.log
-	grep -qx "failures = 0" $(RTL)/ctrl_tb.log
-	iverilog -g2012 $(GATES) -o $(RTL)/ctrl_gl.vvp $(RTL)/riccap_ctrl.v tests/rtl/riccap_core_bhv.sv tests/rtl/riccap_ctrl_tb.sv
-	vvp -n $(RTL)/ctrl_gl.vvp | tee $(RTL)/ctrl_gl.log
-	grep -qx "failures = 0" $(RTL)/ctrl_gl.log
-
-# Reset test on the RTL and on the gate netlist, as one figure for sign-off
-logic-reset: $(RTL)/riccap_ctrl.v
+# The self-checking testbench around the model and the reset test, each on
+# the RTL and on the gate netlist, as the two figures of sign-off's logic bench
+logic: $(RTL)/riccap_ctrl.v
+	iverilog -g2012 -o $(RTL)/ctrl_tb.vvp rtl/riccap_ctrl.sv model/riccap_model.sv tests/rtl/riccap_ctrl_tb.sv
+	iverilog -g2012 $(GATES) -o $(RTL)/ctrl_gl.vvp $(RTL)/riccap_ctrl.v model/riccap_model.sv tests/rtl/riccap_ctrl_tb.sv
 	iverilog -g2012 -o $(RTL)/reset_tb.vvp rtl/riccap_ctrl.sv tests/rtl/riccap_reset_tb.sv
 	iverilog -g2012 $(GATES) -o $(RTL)/reset_gl.vvp $(RTL)/riccap_ctrl.v tests/rtl/riccap_reset_tb.sv
+	vvp -n $(RTL)/ctrl_tb.vvp > $(RTL)/ctrl_tb.log
+	vvp -n $(RTL)/ctrl_gl.vvp > $(RTL)/ctrl_gl.log
 	vvp -n $(RTL)/reset_tb.vvp > $(RTL)/reset_tb.log
 	vvp -n $(RTL)/reset_gl.vvp > $(RTL)/reset_gl.log
-	cat $(RTL)/reset_tb.log $(RTL)/reset_gl.log | awk '/^reset_unknowns = / { sum += $$3; runs++ } \
-	  END { if (runs != 2) exit 1; print "reset_unknowns = " sum }'
+	awk '/^failures = [0-9]+$$/ && FILENAME ~ /ctrl_/ { failures += $$3; found[FILENAME]++ } \
+	  /^reset_unknowns = [0-9]+$$/ && FILENAME ~ /reset_/ { unknowns += $$3; found[FILENAME]++ } \
+	  END { for (i = 1; i < ARGC; i++) if (found[ARGV[i]] != 1) { \
+	          print "logic: " ARGV[i] " lacks its final figure" > "/dev/stderr"; exit 1 } \
+	        print "failures = " failures; print "reset_unknowns = " unknowns }' \
+	  $(RTL)/ctrl_tb.log $(RTL)/ctrl_gl.log $(RTL)/reset_tb.log $(RTL)/reset_gl.log
+
+# ---------------------------------------------------------------- flow
+# riccap_ctrl through the stock OpenROAD flow, slack and violations
+flow:
+	bash flow/run.sh
 
 # ---------------------------------------------------------------- sign-off
 signoff: build
 	signoff run $(CONFIG)
 
-test: build unit rtl-tests signoff
+test: build unit logic signoff
 
 # Block benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings:

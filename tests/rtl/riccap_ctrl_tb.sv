@@ -21,15 +21,17 @@ module riccap_ctrl_tb;
     logic [7:0] count;
     logic       en, sar, dsm, test_sel;
     logic       pd_q, fire, slip_r, slip_s, ring_clk;
+    real        c_sensor = 4.0;                        // pF
 
     riccap_ctrl dut (.*);
 
-    riccap_core_bhv core (
+    riccap_model model (
         .en       (en),
         .sar      (sar),
         .dsm      (dsm),
         .dac_code (dac_code),
         .test_sel (test_sel),
+        .c_sensor (c_sensor),
         .pd_q     (pd_q),
         .fire     (fire),
         .slip_r   (slip_r),
@@ -95,16 +97,57 @@ module riccap_ctrl_tb;
         stream.push_back(bitstream);
     end
 
+    // Model decisions at valleys 9 to 136 of the pass, and its first slip
+    int  valleys, ones, slip_valley;
+    bit  slipped;
+
+    always @(posedge en)
+        if (dsm) begin
+            valleys     = 0;
+            ones        = 0;
+            slip_valley = 0;
+            slipped     = 1'b0;
+        end
+
+    always @(posedge ring_clk)
+        if (en && dsm) begin
+            valleys++;
+            if (valleys > 8 && valleys <= 136)
+                ones += pd_q;
+        end
+
+    always @(posedge slip_r or posedge slip_s)
+        if (en && dsm && !slipped) begin
+            slipped     = 1'b1;
+            slip_valley = valleys;
+        end
+
     // ------------------------------------------------------------
     // Expected results
     // ------------------------------------------------------------
 
+    function automatic real sensor_period(input real c);
+        return model.sensor_t0_ns + model.sensor_k_ns_per_pf * c;
+    endfunction
+
+    function automatic real reference_period(input int code_value, input bit offset);
+        real load = model.c_base_pf + model.c_unit_pf * code_value + (offset ? model.c_sar_pf : 0.0);
+        return model.ref_t0_ns + model.ref_k_ns_per_pf * load;
+    endfunction
+
+    // A trial is kept when the reference's third peak comes first
     function automatic int sar_code(input real c);
         int result = 0;
         for (int b = 4; b >= 0; b--)
-            if (1.5 + 0.16 * (result | (1 << b)) + 0.08 < c)
+            if ((model.ref_start_periods + 2.0) * reference_period(result | (1 << b), 1'b1) <
+                (model.sensor_start_periods + 2.0) * sensor_period(c))
                 result |= (1 << b);
         return result;
+    endfunction
+
+    // Ones in 128 decisions at which the average reference period meets the sensor's
+    function automatic real balance(input real c, input int code_value);
+        return 128.0 * (sensor_period(c) - reference_period(code_value, 1'b0)) / model.ref_step_ns;
     endfunction
 
     function automatic int stream_ones();
@@ -124,10 +167,10 @@ module riccap_ctrl_tb;
         strobes         = 0;
         fires_near_edge = 0;
         stream.delete();
-        core.ones        = 0;
-        core.valleys     = 0;
-        core.slipped     = 1'b0;
-        core.slip_valley = 0;
+        ones            = 0;
+        valleys         = 0;
+        slipped         = 1'b0;
+        slip_valley     = 0;
 
         @(negedge clk);
         start      = 1'b1;
@@ -147,18 +190,18 @@ module riccap_ctrl_tb;
 
     task automatic expect_normal(input string name, input real c_eff, input real took);
         int   code_expected = sar_code(c_eff);
-        real  residue       = (c_eff - 1.5 - 0.16 * code_expected) / 0.3;
-        real  error         = count - 128.0 * residue;
+        real  ones_expected = balance(c_eff, code_expected);
+        real  error         = count - ones_expected;
         $display("%-36s code %2d  count %3d  balance %6.2f  %0.3f ms",
-                 name, code, count, 128.0 * residue, took / 1.0e6);
+                 name, code, count, ones_expected, took / 1.0e6);
         check(outputs_known(), {name, ": outputs known"});
         check(fault === 1'b0, {name, ": no fault"});
         check(range === 1'b0, {name, ": in range"});
         check(code === code_expected, $sformatf("%s: code %0d, expected %0d", name, code, code_expected));
-        check(count === core.ones, $sformatf("%s: count %0d, stand-in %0d", name, count, core.ones));
+        check(count === ones, $sformatf("%s: count %0d, model %0d", name, count, ones));
         check(error <= 2.0 && error >= -2.0,
-              $sformatf("%s: count %0d against balance %0.2f", name, count, 128.0 * residue));
-        check(core.slipped === 1'b0, {name, ": stand-in did not slip"});
+              $sformatf("%s: count %0d against balance %0.2f", name, count, ones_expected));
+        check(slipped === 1'b0, {name, ": model did not slip"});
         check(sar_steps == 5 && dsm_passes == 1,
               $sformatf("%s: %0d SAR steps and %0d passes", name, sar_steps, dsm_passes));
         check(strobes == 128, $sformatf("%s: %0d strobes", name, strobes));
@@ -172,13 +215,13 @@ module riccap_ctrl_tb;
     task automatic expect_range(input string name, input int code_expected, input int count_expected,
                                 input bit slip_expected, input real took);
         $display("%-36s code %2d  count %3d  range %b  slip at valley %0d  %0.3f ms",
-                 name, code, count, range, core.slip_valley, took / 1.0e6);
+                 name, code, count, range, slip_valley, took / 1.0e6);
         check(outputs_known(), {name, ": outputs known"});
         check(fault === 1'b0, {name, ": no fault"});
         check(range === 1'b1, {name, ": range set"});
         check(code === code_expected, $sformatf("%s: code %0d, expected %0d", name, code, code_expected));
         check(count === count_expected, $sformatf("%s: count %0d, expected %0d", name, count, count_expected));
-        check(core.slipped === slip_expected, $sformatf("%s: stand-in slipped %b", name, core.slipped));
+        check(slipped === slip_expected, $sformatf("%s: model slipped %b", name, slipped));
         if (slip_expected) begin
             check(strobes < 128, $sformatf("%s: %0d strobes", name, strobes));
         end else begin
@@ -191,7 +234,7 @@ module riccap_ctrl_tb;
 
     task automatic expect_fault(input string name, input real limit, input real took);
         $display("%-36s fault %b  range %b  count %3d  slip at valley %0d  %0.3f ms",
-                 name, fault, range, count, core.slip_valley, took / 1.0e6);
+                 name, fault, range, count, slip_valley, took / 1.0e6);
         check(outputs_known(), {name, ": outputs known"});
         check(fault === 1'b1, {name, ": fault set"});
         check(range === 1'b0 && count === 8'd0, {name, ": no count"});
@@ -206,23 +249,43 @@ module riccap_ctrl_tb;
 
     task automatic normal(input string name, input real c);
         real took;
-        core.c_sensor = c;
+        c_sensor = c;
         convert(took);
         expect_normal(name, c, took);
     endtask
 
+    // Both rings' periods scaled together, which keeps every decision
+    real sensor_t0, sensor_k, reference_t0, reference_k, reference_step;
+
+    task automatic keep_periods();
+        sensor_t0      = model.sensor_t0_ns;
+        sensor_k       = model.sensor_k_ns_per_pf;
+        reference_t0   = model.ref_t0_ns;
+        reference_k    = model.ref_k_ns_per_pf;
+        reference_step = model.ref_step_ns;
+    endtask
+
+    task automatic scale_rings(input real factor);
+        model.sensor_t0_ns       = factor * sensor_t0;
+        model.sensor_k_ns_per_pf = factor * sensor_k;
+        model.ref_t0_ns          = factor * reference_t0;
+        model.ref_k_ns_per_pf    = factor * reference_k;
+        model.ref_step_ns        = factor * reference_step;
+    endtask
+
     // Scales the rings so that every SAR fire lands at offset ns from a
     // rising clk edge. en rises en_delay after its own edge, and fire
-    // comes start_periods + 2.5 sensor periods after en.
+    // comes at the valley after the third peak.
     task automatic sar_near_edge(input string name, input real c, input real offset, input real lead);
-        real fire_after;
-        fire_after      = (core.start_periods + 2.5) * 1000.0 * (2.0 + 4.5 * c);
-        core.time_scale = (3.0 * CLK_PERIOD + offset - en_delay) / fire_after;
-        core.pd_lead    = lead;
+        real fire_after, lead_before;
+        fire_after  = (model.sensor_start_periods + 2.0 + model.sensor_duty) * sensor_period(c);
+        lead_before = model.sar_lead_ns;
+        scale_rings((3.0 * CLK_PERIOD + offset - en_delay) / fire_after);
+        model.sar_lead_ns = lead;
         normal(name, c);
         check(fires_near_edge == 5, $sformatf("%s: %0d of 5 fires near a clk edge", name, fires_near_edge));
-        core.time_scale = 1.0;
-        core.pd_lead    = 3.0;
+        scale_rings(1.0);
+        model.sar_lead_ns = lead_before;
     endtask
 
     // ------------------------------------------------------------
@@ -230,8 +293,14 @@ module riccap_ctrl_tb;
     // ------------------------------------------------------------
 
     initial begin : cases
-        real took;
+        real took, sensor_start, reference_start;
         int  starts_before;
+
+        // Model at its built-in values, jitter off
+        #1;
+        model.jitter_white_ppm   = 0.0;
+        model.jitter_flicker_ppm = 0.0;
+        keep_periods();
 
         #(3.3 * CLK_PERIOD);
         expect_reset_values("power-up");
@@ -250,15 +319,21 @@ module riccap_ctrl_tb;
         for (int i = 0; i < 50; i++)
             normal($sformatf("span, %0.2f pF", 1.55 + 0.1 * i), 1.55 + 0.1 * i);
 
-        core.idle_level = 1'b0;
+        model.idle_level = 1'b0;
         normal("4.0 pF, ring_clk idle low", 4.0);
-        core.idle_level = 1'b1;
+        model.idle_level = 1'b1;
 
-        // Slowest ring
-        core.time_scale = SLOWEST / core.period_ns(6.5);
+        // Slowest ring, first peak 1.5 periods after en as the SAR time-out assumes
+        sensor_start                = model.sensor_start_periods;
+        reference_start             = model.ref_start_periods;
+        model.sensor_start_periods  = 1.5;
+        model.ref_start_periods     = 1.5;
+        scale_rings(SLOWEST / sensor_period(6.5));
         normal("6.5 pF, slowest ring", 6.5);
         normal("1.6 pF, slowest ring", 1.6);
-        core.time_scale = 1.0;
+        scale_rings(1.0);
+        model.sensor_start_periods  = sensor_start;
+        model.ref_start_periods     = reference_start;
 
         // Third peak against a clk edge
         sar_near_edge("SAR fire 2 ns before clk", 5.0, -2.0, 3.0);
@@ -268,7 +343,7 @@ module riccap_ctrl_tb;
 
         // Start while busy
         starts_before = starts;
-        core.c_sensor = 3.1;
+        c_sensor = 3.1;
         fork
             convert(took);
             begin
@@ -298,7 +373,7 @@ module riccap_ctrl_tb;
         for (int i = 0; i < 5; i++) begin
             string name;
             bit    in_state;
-            core.c_sensor = 4.0;
+            c_sensor = 4.0;
             name = i == 0 ? "reset in IDLE"     :
                    i == 1 ? "reset in SAR_LOAD" :
                    i == 2 ? "reset in SAR_WAIT" :
@@ -344,7 +419,7 @@ module riccap_ctrl_tb;
         end
 
         // test toggled during the conversion
-        core.c_sensor = 2.0;
+        c_sensor = 2.0;
         test = 1'b1;
         fork
             convert(took);
@@ -354,7 +429,7 @@ module riccap_ctrl_tb;
                 #(1.0e6) test = 1'b0;
             end
         join
-        expect_normal("test held high", 4.0, took);
+        expect_normal("test held high", model.c_test_pf, took);
         check(test_sel === 1'b1, "test held high: test_sel");
 
         fork
@@ -370,57 +445,57 @@ module riccap_ctrl_tb;
         test = 1'b0;
 
         // Out of span
-        core.c_sensor = 0.2;
+        c_sensor = 0.2;
         convert(took);
         expect_range("open sensor, 0.2 pF", 0, 0, 1'b1, took);
 
-        core.c_sensor = 1.0;
+        c_sensor = 1.0;
         convert(took);
         expect_range("1.0 pF", 0, 0, 1'b1, took);
 
-        core.c_sensor = 1.45;
+        c_sensor = 1.45;
         convert(took);
         expect_range("1.45 pF, slip after counting", 0, 0, 1'b1, took);
 
-        core.c_sensor = 1.495;
+        c_sensor = 1.495;
         convert(took);
         expect_range("1.495 pF, no slip", 0, 0, 1'b0, took);
 
-        core.c_sensor = 6.8;
+        c_sensor = 6.8;
         convert(took);
         expect_range("6.8 pF, no slip", 31, 128, 1'b0, took);
 
-        core.c_sensor = 7.0;
+        c_sensor = 7.0;
         convert(took);
         expect_range("7.0 pF", 31, 128, 1'b1, took);
 
-        core.c_sensor = 8.0;
+        c_sensor = 8.0;
         convert(took);
         expect_range("8 pF", 31, 128, 1'b1, took);
 
-        // Faults
-        core.c_sensor = 4.0;
-        core.shorted  = 1'b1;
+        // Faults, through the model's bench hooks
+        c_sensor      = 4.0;
+        model.shorted = 1'b1;
         convert(took);
         expect_fault("shorted sensor", 15.0 * CLK_PERIOD, took);
-        core.shorted  = 1'b0;
+        model.shorted = 1'b0;
 
-        core.stall_peak = 50;
+        model.stall_peak = 50;
         convert(took);
         expect_fault("ring stops in delta-sigma", FRAME, took);
-        core.stall_peak = 0;
+        model.stall_peak = 0;
 
         for (int peak = 24; peak <= 120; peak += 24) begin
-            core.upset_peak  = peak;
-            core.upset_extra = 1'b1;
+            model.upset_peak  = peak;
+            model.upset_extra = 1'b1;
             convert(took);
             expect_fault($sformatf("extra sensor peak %0d at balance", peak), FRAME, took);
 
-            core.upset_extra = 1'b0;
+            model.upset_extra = 1'b0;
             convert(took);
             expect_fault($sformatf("missing sensor peak %0d at balance", peak), FRAME, took);
         end
-        core.upset_peak = 0;
+        model.upset_peak = 0;
 
         normal("after faults", 4.0);
 

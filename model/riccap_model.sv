@@ -1,0 +1,352 @@
+// ----------------------------------------------------------------
+// riccap_model.sv  real-number model of riccap_core
+// ----------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module riccap_model (
+    input  logic       en,
+    input  logic       sar,
+    input  logic       dsm,
+    input  logic [4:0] dac_code,
+    input  logic       test_sel,
+    input  real        c_sensor,
+    output logic       pd_q,
+    output logic       fire,
+    output logic       slip_r,
+    output logic       slip_s,
+    output logic       ring_clk
+);
+
+    // ------------------------------------------------------------
+    // Parameters
+    // ------------------------------------------------------------
+
+    // Typical-corner placeholders, overwritten by the characterisation's
+    // file. Periods follow 2.0 + 4.5 * C us, the start the startup row
+    // (19.4 us at the 4.0 pF code), the dead zone the edges bench at tt.
+    // The jitter is the noise row's estimate (0.053 fF white, 0.127 fF
+    // flicker) referred back to the period, which was taken at slow and
+    // 70 C because no typical figure is at hand.
+    real c_base_pf            = 1.5;
+    real c_unit_pf            = 0.16;
+    real c_step_pf            = 0.3;
+    real c_sar_pf             = 0.08;
+    real c_test_pf            = 4.0;
+    real sensor_t0_ns         = 2000.0;
+    real sensor_k_ns_per_pf   = 4500.0;
+    real ref_t0_ns            = 2000.0;
+    real ref_k_ns_per_pf      = 4500.0;
+    real ref_step_ns          = 1350.0;
+    real sensor_start_periods = 0.97;
+    real ref_start_periods    = 0.97;
+    real sensor_duty          = 0.5;
+    real ref_duty             = 0.5;
+    real pd_delay_ns          = 0.5;
+    real dead_zone_ns         = 7.5;
+    real jitter_white_ppm     = 94.0;
+    real jitter_flicker_ppm   = 20.0;
+    int  seed                 = 1;
+
+    // ------------------------------------------------------------
+    // Bench hooks
+    // ------------------------------------------------------------
+
+    // Written by testbenches only, for disturbances no parameter covers
+    real sar_lead_ns = 3.0;       // pd_q ahead of fire in a SAR step, negative for after
+    bit  shorted     = 1'b0;      // sensor ring never runs
+    int  stall_peak  = 0;         // sensor ring stops after this delta-sigma peak, 0 never
+    int  upset_peak  = 0;         // delta-sigma sensor peak that is disturbed, 0 never
+    bit  upset_extra = 1'b0;      // 1 adds a peak a quarter period after it, 0 loses it
+    bit  idle_level  = 1'b1;      // ring_clk while en is low
+
+    localparam real NEVER = 1.0e15;
+
+    // ------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------
+
+    // A case on string values does not compare strings in Icarus 13
+    task automatic set_parameter(input string name, input real value, input string where);
+        if      (name == "c_base_pf")            c_base_pf            = value;
+        else if (name == "c_unit_pf")            c_unit_pf            = value;
+        else if (name == "c_step_pf")            c_step_pf            = value;
+        else if (name == "c_sar_pf")             c_sar_pf             = value;
+        else if (name == "c_test_pf")            c_test_pf            = value;
+        else if (name == "sensor_t0_ns")         sensor_t0_ns         = value;
+        else if (name == "sensor_k_ns_per_pf")   sensor_k_ns_per_pf   = value;
+        else if (name == "ref_t0_ns")            ref_t0_ns            = value;
+        else if (name == "ref_k_ns_per_pf")      ref_k_ns_per_pf      = value;
+        else if (name == "ref_step_ns")          ref_step_ns          = value;
+        else if (name == "sensor_start_periods") sensor_start_periods = value;
+        else if (name == "ref_start_periods")    ref_start_periods    = value;
+        else if (name == "sensor_duty")          sensor_duty          = value;
+        else if (name == "ref_duty")             ref_duty             = value;
+        else if (name == "pd_delay_ns")          pd_delay_ns          = value;
+        else if (name == "dead_zone_ns")         dead_zone_ns         = value;
+        else if (name == "jitter_white_ppm")     jitter_white_ppm     = value;
+        else if (name == "jitter_flicker_ppm")   jitter_flicker_ppm   = value;
+        else if (name == "seed") begin
+            if (value != $floor(value) || value < -2147483648.0 || value > 2147483647.0)
+                $fatal(1, "%s: seed %g is not an integer", where, value);
+            seed = $rtoi(value);
+        end
+        else
+            $fatal(1, "%s: unknown parameter %s", where, name);
+    endtask
+
+    task automatic read_parameters(input string file);
+        string line, name, rest;
+        real   value;
+        int    handle, number, fields;
+
+        handle = $fopen(file, "r");
+        if (handle == 0)
+            $fatal(1, "riccap_model: cannot open parameter file %s", file);
+        number = 0;
+        while ($fgets(line, handle) != 0) begin
+            number++;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#" || line[i] == "\n" || line[i] == "\r") begin
+                    line = line.substr(0, i - 1);
+                    break;
+                end
+            fields = $sscanf(line, "%s %f %s", name, value, rest);
+            if (fields == 2)
+                set_parameter(name, value, $sformatf("%s:%0d", file, number));
+            else if (fields > 0)
+                $fatal(1, "%s:%0d: expected a name and a number, found %s", file, number, line);
+        end
+        $fclose(handle);
+    endtask
+
+    // ------------------------------------------------------------
+    // Random draws
+    // ------------------------------------------------------------
+
+    int  state;
+    real flicker_sensor, flicker_reference;       // unit normals, held between draws
+
+    function automatic real normal();
+        return $dist_normal(state, 0, 1000000) / 1.0e6;
+    endfunction
+
+    function automatic bit coin();
+        return $dist_uniform(state, 0, 1) != 0;
+    endfunction
+
+    // The flicker part stays correlated over the 136 periods of a pass,
+    // so it is drawn when a pass starts and held until the next one.
+    task automatic draw_flicker();
+        flicker_sensor    = normal();
+        flicker_reference = normal();
+    endtask
+
+    initial begin : parameters
+        string file;
+        if ($value$plusargs("riccap_params=%s", file))
+            read_parameters(file);
+        state = seed;
+        draw_flicker();
+    end
+
+    // ------------------------------------------------------------
+    // Ring periods
+    // ------------------------------------------------------------
+
+    // T = t0 + k * C, with a white part drawn for every period
+    function automatic real sensor_period();
+        real load = test_sel ? c_test_pf : c_sensor;
+        real error = jitter_white_ppm * normal() + jitter_flicker_ppm * flicker_sensor;
+        return (sensor_t0_ns + sensor_k_ns_per_pf * load) * (1.0 + 1.0e-6 * error);
+    endfunction
+
+    function automatic real reference_period(input bit step_on);
+        real load = c_base_pf + c_unit_pf * dac_code + (sar ? c_sar_pf : 0.0);
+        real error = jitter_white_ppm * normal() + jitter_flicker_ppm * flicker_reference;
+        return (ref_t0_ns + ref_k_ns_per_pf * load + (step_on ? ref_step_ns : 0.0)) *
+               (1.0 + 1.0e-6 * error);
+    endfunction
+
+    // A lead within the dead zone leaves the decision to chance
+    function automatic bit decide(input bit reference_leads, input real lead_ns);
+        return lead_ns < dead_zone_ns ? coin() : reference_leads;
+    endfunction
+
+    task automatic ring_wait(input real delay, output bit alive);
+        fork
+            begin #(delay); end
+            begin @(negedge en); end
+        join_any
+        disable fork;
+        alive = en;
+    endtask
+
+    // ------------------------------------------------------------
+    // Clamps
+    // ------------------------------------------------------------
+
+    initial begin
+        pd_q     = 1'b0;
+        fire     = 1'b0;
+        slip_r   = 1'b0;
+        slip_s   = 1'b0;
+        ring_clk = idle_level;
+    end
+
+    // Clamps take both loads, ring_clk settles a few ns later
+    always @(negedge en) begin
+        pd_q     = 1'b0;
+        fire     = 1'b0;
+        slip_r   = 1'b0;
+        slip_s   = 1'b0;
+        ring_clk <= #5 idle_level;
+    end
+
+    // ------------------------------------------------------------
+    // Both rings and the phase detector from the release of en
+    // ------------------------------------------------------------
+
+    // Each ring draws its period at a valley edge, and its load is read
+    // there. A period runs from the valley to the peak edge, then for
+    // duty * T to the next valley. From the clamped state the first
+    // peak comes start_periods * T after en.
+    //
+    // lead is the phase-frequency pair: +1 holds an unanswered
+    // reference peak, -1 an unanswered sensor peak. A second
+    // unanswered peak of either ring is a slip, and the pair then
+    // stays where it is until en falls.
+    always @(posedge en) begin : run
+        real t_sensor, t_reference, now, soonest;
+        real sensor_time, reference_time, pd_time, extra_time;
+        real reference_peak_time, third_peak_time, reference_lead;
+        bit  sensor_at_peak, reference_at_peak, pd_value;
+        bit  alive, delta_sigma, step_on, flag, bit_held, lost;
+        int  sensor_peaks, reference_peaks, lead;
+
+        delta_sigma = dsm & ~sar;
+        step_on     = delta_sigma;
+        if (delta_sigma)
+            draw_flicker();
+        t_sensor    = sensor_period();
+        t_reference = reference_period(step_on);
+
+        now                 = 0.0;
+        sensor_time         = shorted ? NEVER : sensor_start_periods * t_sensor;
+        reference_time      = ref_start_periods * t_reference;
+        sensor_at_peak      = 1'b1;
+        reference_at_peak   = 1'b1;
+        pd_time             = NEVER;
+        pd_value            = 1'b0;
+        extra_time          = NEVER;
+        reference_peak_time = -NEVER;
+        third_peak_time     = -NEVER;
+        sensor_peaks        = 0;
+        reference_peaks     = 0;
+        lead                = 0;
+        flag                = 1'b0;
+        bit_held            = 1'b0;
+
+        forever begin
+            soonest = pd_time;
+            if (extra_time < soonest)     soonest = extra_time;
+            if (sensor_time < soonest)    soonest = sensor_time;
+            if (reference_time < soonest) soonest = reference_time;
+
+            ring_wait(soonest - now, alive);
+            if (!alive)
+                disable run;
+            now = soonest;
+
+            // pd_q output, a flop and a multiplexer behind its clock
+            if (now == pd_time) begin
+                pd_q    = pd_value;
+                pd_time = NEVER;
+            end
+
+            // Sensor peak, real or injected
+            else if (now == extra_time || (now == sensor_time && sensor_at_peak)) begin
+                lost = 1'b0;
+                if (now == extra_time) begin
+                    extra_time = NEVER;
+                end else begin
+                    sensor_peaks++;
+                    ring_clk       = 1'b0;
+                    sensor_time    = now + sensor_duty * t_sensor;
+                    sensor_at_peak = 1'b0;
+
+                    if (delta_sigma && sensor_peaks == upset_peak) begin
+                        lost = ~upset_extra;
+                        if (upset_extra)
+                            extra_time = now + t_sensor / 4.0;
+                    end
+
+                    // Third-peak comparison, pd_q shortly before fire
+                    if (sar && sensor_peaks == 3) begin
+                        reference_lead = flag ? now - third_peak_time :
+                                         reference_at_peak && reference_peaks == 2 ?
+                                         reference_time - now : NEVER;
+                        pd_value = decide(flag, reference_lead);
+                        pd_time  = sensor_time - sar_lead_ns;
+                        if (pd_time < now)
+                            pd_time = now;
+                    end
+
+                    if (delta_sigma && stall_peak != 0 && sensor_peaks >= stall_peak)
+                        sensor_time = NEVER;
+                end
+
+                // Decision held for a period, slip on a second sensor peak
+                if (!lost) begin
+                    reference_lead = lead == 1 ? now - reference_peak_time :
+                                     reference_at_peak ? reference_time - now : NEVER;
+                    bit_held = decide(lead == 1, reference_lead);
+                    if (lead == -1)
+                        slip_s = 1'b1;
+                    else
+                        lead--;
+                    if (delta_sigma) begin
+                        pd_value = bit_held;
+                        pd_time  = now + pd_delay_ns;
+                    end
+                end
+            end
+
+            // Sensor valley, which is ring_clk's rising edge
+            else if (now == sensor_time) begin
+                ring_clk = 1'b1;
+                if (sar && sensor_peaks == 3)
+                    fire = 1'b1;
+                t_sensor       = sensor_period();
+                sensor_time    = now + (1.0 - sensor_duty) * t_sensor;
+                sensor_at_peak = 1'b1;
+            end
+
+            // Reference peak
+            else if (reference_at_peak) begin
+                reference_peaks++;
+                reference_peak_time = now;
+                if (reference_peaks == 3) begin
+                    flag            = 1'b1;
+                    third_peak_time = now;
+                end
+                if (lead == 1)
+                    slip_r = 1'b1;
+                else
+                    lead++;
+                reference_time    = now + ref_duty * t_reference;
+                reference_at_peak = 1'b0;
+            end
+
+            // Reference valley, where the step follows the held decision
+            else begin
+                if (delta_sigma)
+                    step_on = bit_held;
+                t_reference       = reference_period(step_on);
+                reference_time    = now + (1.0 - ref_duty) * t_reference;
+                reference_at_peak = 1'b1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,83 @@
+// ----------------------------------------------------------------
+// riccap_sndr_tb.sv  model conversions of a moving sensor
+// ----------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module riccap_sndr_tb;
+
+    localparam real CLK_PERIOD  = 1.0e9 / 32768.0;     // ns
+    localparam real FRAME       = 10.0e6;              // ns, one start a frame
+    localparam real FIRST_START = 100.0e3;             // ns
+    localparam real START_WIDTH = 100.0e3;             // ns
+    localparam real UPDATE      = 1.0e3;               // ns, sensor value step
+    localparam real MEAN        = 4.0;                 // pF
+    localparam real AMPLITUDE   = 0.14;                // pF, 280 fF peak to peak
+    localparam real FREQUENCY   = 3.0;                 // Hz
+    localparam int  CONVERSIONS = 1000;
+    localparam real PI          = 3.141592653589793;
+
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic       test  = 1'b0;
+
+    logic       busy, ready, range, fault, bitstream, bit_clk;
+    logic [4:0] code, dac_code;
+    logic [7:0] count;
+    logic       en, sar, dsm, test_sel;
+    logic       pd_q, fire, slip_r, slip_s, ring_clk;
+    real        c_sensor = MEAN;
+
+    riccap_ctrl dut (.*);
+
+    riccap_model core (
+        .en       (en),
+        .sar      (sar),
+        .dsm      (dsm),
+        .dac_code (dac_code),
+        .test_sel (test_sel),
+        .c_sensor (c_sensor),
+        .pd_q     (pd_q),
+        .fire     (fire),
+        .slip_r   (slip_r),
+        .slip_s   (slip_s),
+        .ring_clk (ring_clk)
+    );
+
+    always #(CLK_PERIOD / 2.0) clk = ~clk;
+
+    // ------------------------------------------------------------
+    // Sensor
+    // ------------------------------------------------------------
+
+    // The phase is taken from the first start, so that conversion n
+    // begins at n frames on the sine's own time axis.
+    always #(UPDATE)
+        c_sensor = MEAN + AMPLITUDE * $sin(2.0 * PI * FREQUENCY * ($realtime - FIRST_START) * 1.0e-9);
+
+    // ------------------------------------------------------------
+    // Starts and results
+    // ------------------------------------------------------------
+
+    int finished = 0;
+
+    always @(posedge ready) begin
+        $display("conversion %0d code %0d count %0d range %0d fault %0d",
+                 finished, code, count, range, fault);
+        finished++;
+    end
+
+    initial begin
+        #(FIRST_START / 2.0) rst_n = 1'b1;
+        #(FIRST_START / 2.0);
+        for (int n = 0; n < CONVERSIONS; n++) begin
+            start = 1'b1;
+            #(START_WIDTH) start = 1'b0;
+            #(FRAME - START_WIDTH);
+        end
+        $display("conversions = %0d", finished);
+        $finish;
+    end
+
+endmodule
