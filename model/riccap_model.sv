@@ -107,7 +107,7 @@ module riccap_model (
         while ($fgets(line, handle) != 0) begin
             number++;
             for (int i = 0; i < line.len(); i++)
-                if (line[i] == "#" || line[i] == "\n" || line[i] == "\r") begin
+                if (line[i] == "#" || line[i] == "\n" || line[i] == 8'd13) begin
                     line = line.substr(0, i - 1);
                     break;
                 end
