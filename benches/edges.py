@@ -273,8 +273,8 @@ def analyse(name, columns):
             continue
         taken = level(times, columns["bit"], supply, 0.5 * (time + later))
         result["checked"].append((lead, taken == bool(bit)))
-        moves = [edge for edge, _, _, _ in transitions["bit"] if time <= edge <= time + WINDOW]
-        result["delays"].extend(edge - time for edge in moves)
+        moves = [edge for edge, _, _, _ in transitions["bit"] if time <= edge <= 0.5 * (time + later)]
+        result["delays"].extend(edge - time for edge in moves[:1])
 
     # The step follows bit at the next valley of its own ring, gated by dsm.
     bit_moves = [time for time, _, _, _ in transitions["bit"]]
@@ -317,6 +317,8 @@ def figures(results):
     # peak the pair holds a whole period's error until the slip ends the pass.
     checked = [pair for name in CROSSING_RUNS for pair in results[name]["checked"]]
     delays = [delay for result in results.values() for delay in result["delays"]]
+    if not delays:
+        raise EdgesError("no decision changed the bit, so its delay is unknown")
     sar = [results[name] for name in SAR_RUNS]
     return {
         "unclocked_changes": sum(len(result["unclocked"]) for result in results.values()),
@@ -324,7 +326,7 @@ def figures(results):
         "decisions": len(checked),
         "unresolved_decisions": sum(result["unresolved"] for result in results.values()),
         "wrong_decisions": sum(1 for _, right in checked if not right),
-        "decision_delay_ns": max(delays, default=0.0) * 1e9,
+        "decision_delay_ns": max(delays) * 1e9,
         "step_errors": sum(result["step_errors"] for result in results.values()),
         "extra_peak_slip": int(results["extra_peak"]["slip_s"]),
         "missing_peak_slip": int(results["missing_peak"]["slip_r"]),

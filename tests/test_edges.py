@@ -160,3 +160,22 @@ def test_run_without_enable_fails(tmp_path):
     write_run(tmp_path, "sar_ref")
     with pytest.raises(edges.EdgesError, match="en must rise"):
         edges.analyse("sar_ref", edges.read_run(tmp_path / "edges_sar_ref.txt"))
+
+
+def run_results(delays):
+    result = {"unclocked": [], "checked": [(5e-9, True)], "delays": delays, "step_errors": 0,
+              "unresolved": 0, "slip_r": False, "slip_s": False, "ideal_slip_r": False,
+              "ideal_slip_s": False, "sar_errors": 0, "sar_margin": 3e-9}
+    names = set(edges.CROSSING_RUNS) | {"extra_peak", "missing_peak"}
+    return {name: dict(result) for name in names}
+
+
+def test_decision_delay_is_the_longest():
+    results = run_results([11e-9])
+    results["dsm_up"]["delays"] = [13.3e-9]
+    assert edges.figures(results)["decision_delay_ns"] == pytest.approx(13.3)
+
+
+def test_no_decision_delay_fails():
+    with pytest.raises(edges.EdgesError):
+        edges.figures(run_results([]))
