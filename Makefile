@@ -10,7 +10,7 @@ CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATES   := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all build layout layout-plot unit logic flow signoff test crossings clean
+.PHONY: all build layout layout-plot datasheet-plots unit logic flow signoff test crossings clean
 
 # ---------------------------------------------------------------- one conversion
 all: build
@@ -46,6 +46,10 @@ layout:
 # Plot for the documents, with the Python that has the klayout module
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_plot.py
+
+# Datasheet plots from the run tables in doc/data
+datasheet-plots:
+	$(PYTHON_EXE) tools/datasheet_plots.py
 
 # ---------------------------------------------------------------- tests
 unit:
