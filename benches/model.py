@@ -43,25 +43,37 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONVERSION_LINE = re.compile(r"conversion (\d+) code (\d+) count (\d+) range ([01]) fault ([01])")
 
 
+NO_JITTER = {"period_jitter_ppm": 0.0, "flicker_period_ppm": 0.0}
+
+
 class ModelError(Exception):
     pass
 
 
 # ---------------------------------------------------------------- fits
-def fit_line(points):
-    """Least-squares t0 and k of T = t0 + k * C from (C, T) points."""
+def fit_period(points):
+    """Least-squares t0, k and k2 of T = t0 + k * C + k2 * C^2 from (C, T) points, exact through three."""
     points = list(points)
-    if len(points) < 2:
-        raise ModelError(f"a period fit needs two loads or more, got {len(points)}")
+    if len(points) < 3:
+        raise ModelError(f"a period fit needs three loads or more, got {len(points)}")
     if not all(math.isfinite(x) and math.isfinite(y) for x, y in points):
         raise ModelError("a period fit got a value that is not a finite number")
-    mean_x = sum(x for x, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread <= 1e-12 * max(1.0, mean_x * mean_x):
-        raise ModelError("a period fit needs two different loads")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return mean_y - slope * mean_x, slope
+    loads = sorted({x for x, _ in points})
+    if len(loads) < 3 or min(b - a for a, b in zip(loads, loads[1:])) <= 1e-9 * max(1.0, abs(loads[-1])):
+        raise ModelError("a period fit needs three different loads")
+
+    # Centred on the mean load, which keeps the normal equations well conditioned
+    centre = sum(x for x, _ in points) / len(points)
+    columns = [[1.0] * len(points), [x - centre for x, _ in points], [(x - centre) ** 2 for x, _ in points]]
+    normal = [[sum(a * b for a, b in zip(left, right)) for right in columns] for left in columns]
+    moments = [sum(a * y for a, (_, y) in zip(column, points)) for column in columns]
+    a, b, c = solve(normal, moments)
+    return a - b * centre + c * centre * centre, b - 2 * c * centre, c
+
+
+def period(fit, load):
+    t0, k, k2 = fit
+    return t0 + (k + k2 * load) * load
 
 
 def solve(matrix, vector):
@@ -71,7 +83,7 @@ def solve(matrix, vector):
     for column in range(size):
         pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
         if abs(rows[pivot][column]) < 1e-300:
-            raise ModelError("the sine fit is singular")
+            raise ModelError("a fit is singular")
         rows[column], rows[pivot] = rows[pivot], rows[column]
         for row in range(column + 1, size):
             factor = rows[row][column] / rows[column][column]
@@ -166,7 +178,10 @@ def block_cases(text):
 
 
 def conversions(text, expected=CONVERSIONS):
-    """(code, count) of every conversion in the testbench log; any flag, gap or stray line is an error."""
+    """(code, count, flagged) of every conversion in the testbench log; any gap or stray line is an error.
+
+    flagged is whether the conversion raised range or fault. Such a conversion
+    keeps its place in the record at the code and count it delivered."""
     found, total = [], None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -181,11 +196,9 @@ def conversions(text, expected=CONVERSIONS):
         index, code, count, flagged_range, fault = map(int, match.groups())
         if index != len(found):
             raise ModelError(f"testbench log line {number}: conversion {index} where {len(found)} was due")
-        if fault or flagged_range:
-            raise ModelError(f"conversion {index} raised {'fault' if fault else 'range'} (code {code}, count {count})")
         if code > 31 or count > DECISIONS:
             raise ModelError(f"conversion {index}: code {code} or count {count} out of range")
-        found.append((code, count))
+        found.append((code, count, bool(fault or flagged_range)))
     if total is None:
         raise ModelError("the testbench did not reach its end")
     if total != len(found) or len(found) != expected:
@@ -203,28 +216,45 @@ def run(command, log, folder):
     return Path(log).read_text(errors="replace")
 
 
-def noise_deck(text, header, netlist, supply):
-    """The noise bench's deck on the corner's header and netlist, at the corner's supply."""
-    lines, placed, supplied = [], False, False
+def corner_deck(text, header, netlist, values, extra=(), name=NOISE_DECK):
+    """A project deck on the corner's header and netlist, with its .param lines named in values replaced.
+
+    The deck's .lib and circuits/ includes give way to the header, the netlist
+    and the extra includes, in that order."""
+    lines, placed, replaced = [], False, set()
     for line in text.splitlines():
         if re.match(r"(?i)\s*\.lib\s", line) or re.match(r"(?i)\s*\.include\s+\S*circuits/", line):
             if not placed:
-                lines += [f".include {header}", f".include {netlist}"]
+                lines += [f".include {header}", f".include {netlist}", *(f".include {path}" for path in extra)]
                 placed = True
             continue
-        if re.match(r"(?i)\s*\.param\s+vdd\s*=", line):
-            line, supplied = f".param vdd = {supply}", True
+        if match := re.match(r"(?i)\s*\.param\s+(\w+)\s*=", line):
+            parameter = match[1].lower()
+            if parameter in values:
+                line = f".param {parameter} = {values[parameter]}"
+                replaced.add(parameter)
         lines.append(line)
-    if not placed or not supplied:
-        raise ModelError(f"{NOISE_DECK} no longer has the model and circuit includes or the vdd parameter")
+    if not placed:
+        raise ModelError(f"{name} no longer has the model and circuit includes")
+    if missing := sorted(set(values) - replaced):
+        raise ModelError(f"{name} has no .param line for {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 
-def characterise(folder, root, environment):
-    """Ring pair figures from the blocks deck, and jitter from the noise bench and its referral."""
+def noise_deck(text, header, netlist, supply):
+    """The noise bench's deck on the corner's header and netlist, at the corner's supply."""
+    return corner_deck(text, header, netlist, {"vdd": supply})
+
+
+def characterise(folder, root, environment, noise=True):
+    """Ring pair figures from the blocks deck, and jitter from the noise bench and its referral.
+
+    Without noise the jitter is zero and the noise bench is not run."""
     blocks = run(["ngspice", "-b", str(root / BLOCKS_DECK)], folder / "blocks.log", folder)
     check_spice_log(blocks, "blocks deck")
     cases = block_cases(blocks)
+    if not noise:
+        return cases, dict(NO_JITTER)
 
     for name in ("noise_charge.txt", "noise_discharge.txt", "noise_bias.txt"):
         (folder / name).unlink(missing_ok=True)
@@ -243,27 +273,56 @@ def characterise(folder, root, environment):
     return cases, jitter
 
 
-def parameters(cases, jitter, terms, process):
-    """The model's parameter file as {name: value}."""
+def step_units(netlist_text):
+    """Switch weight, in LSB units, of the replica's step branch."""
+    parts = reading.read_subcircuits(netlist_text)
+    if "cap_replica" not in parts:
+        raise ModelError("the netlist has no cap_replica")
+    found = [params.get("units") for _, nodes, model, params in parts["cap_replica"][1]
+             if model == "cap_dac_branch" and "step" in nodes]
+    if len(found) != 1 or found[0] is None:
+        raise ModelError("cap_replica has no single step branch with its units")
+    return reading.spice_number(found[0])
+
+
+def parameters(cases, jitter, terms, process, units):
+    """The model's parameter file as {name: value}; units is the step branch's switch weight."""
     if process not in DEAD_ZONE_NS:
         raise ModelError(f"no dead zone is recorded for process {process!r}")
     to_pf = {name: value * 1e12 for name, value in terms.items()}
-    sensor_t0, sensor_k = fit_line((cases[n]["sensor_load_pf"], cases[n]["sensor_period_ns"]) for n in (1, 2, 3))
+
+    # The code and the step switch the replica's branches onto the sensor
+    # node too, which adds about 3 % of their share of the reference period
+    # to the sensor period. The model's sensor period follows its load alone,
+    # so the replica's share, scaled from the step's by switch width, is
+    # taken off both rings. The difference, which sets the balance, stays.
+    sensor_step = cases[4]["sensor_period_ns"] - cases[2]["sensor_period_ns"]
+    replica_ns = {n: cases[n]["array_code"] * sensor_step / units for n in (1, 2, 3)}
+    step = cases[4]["ref_period_ns"] - cases[2]["ref_period_ns"] - sensor_step
+
+    # Each ring's period through its three loads
+    sensor_loads = [cases[n]["sensor_load_pf"] for n in (1, 2, 3)]
+    sensor = fit_period(zip(sensor_loads, (cases[n]["sensor_period_ns"] - replica_ns[n] for n in (1, 2, 3))))
     reference_loads = [reading.reading(int(round(cases[n]["array_code"])), 0, terms) * 1e12 for n in (1, 2, 3)]
-    ref_t0, ref_k = fit_line(zip(reference_loads, (cases[n]["ref_period_ns"] for n in (1, 2, 3))))
-    step = cases[4]["ref_period_ns"] - cases[2]["ref_period_ns"]
-    if sensor_k <= 0 or ref_k <= 0 or step <= 0:
-        raise ModelError(f"periods do not grow with the load (sensor k {sensor_k:g}, reference k {ref_k:g}, step {step:g} ns)")
+    reference = fit_period(zip(reference_loads, (cases[n]["ref_period_ns"] - replica_ns[n] for n in (1, 2, 3))))
+
+    slopes = [fit[1] + 2 * fit[2] * load for fit, loads in ((sensor, sensor_loads), (reference, reference_loads))
+              for load in (min(loads), max(loads))]
+    if min(slopes) <= 0 or step <= 0:
+        raise ModelError(f"periods do not grow with the load (slopes {', '.join(f'{s:g}' for s in slopes)} ns/pF, "
+                         f"step {step:g} ns)")
     return {
         "c_base_pf":            to_pf["base"],
         "c_unit_pf":            to_pf["code0"],
         "c_step_pf":            to_pf["step"],
         "c_sar_pf":             to_pf["sar"],
         "c_test_pf":            to_pf["test"],
-        "sensor_t0_ns":         sensor_t0,
-        "sensor_k_ns_per_pf":   sensor_k,
-        "ref_t0_ns":            ref_t0,
-        "ref_k_ns_per_pf":      ref_k,
+        "sensor_t0_ns":         sensor[0],
+        "sensor_k_ns_per_pf":   sensor[1],
+        "sensor_k2_ns_per_pf2": sensor[2],
+        "ref_t0_ns":            reference[0],
+        "ref_k_ns_per_pf":      reference[1],
+        "ref_k2_ns_per_pf2":    reference[2],
         "ref_step_ns":          step,
         "sensor_start_periods": cases[2]["sensor_start_periods"],
         "ref_start_periods":    cases[2]["ref_start_periods"],
@@ -285,12 +344,56 @@ def write_parameters(path, values, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, root, model, parameter_file):
+def simulate(folder, root, model, parameter_file, plusargs=()):
     image = folder / "sndr_tb.vvp"
     image.unlink(missing_ok=True)
     sources = [root / CONTROL, model, root / TESTBENCH]
     run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], folder / "iverilog.log", folder)
-    return run(["vvp", "-n", str(image), f"+riccap_params={parameter_file}"], folder / "sndr_tb.log", folder)
+    return run(["vvp", "-n", str(image), f"+riccap_params={parameter_file}", *plusargs], folder / "sndr_tb.log", folder)
+
+
+def model_conversions(folder, root, model, values, corner, mean_pf=None, amplitude_pf=None, count=CONVERSIONS):
+    """Parameter file, then the testbench's record: (code, count, flagged) of each conversion."""
+    parameter_file = folder / "riccap_model.params"
+    write_parameters(parameter_file, values, corner)
+    plusargs = [f"+conversions={count}"]
+    if mean_pf is not None:
+        plusargs.append(f"+mean_pf={mean_pf:.9g}")
+    if amplitude_pf is not None:
+        plusargs.append(f"+amplitude_pf={amplitude_pf:.9g}")
+    return conversions(simulate(folder, root, model, parameter_file, plusargs), expected=count)
+
+
+def score(results, terms):
+    """Readings in fF, sine fit and number flagged of a record; flagged conversions keep their reading."""
+    readings = [reading.reading(code, count, terms) * 1e15 for code, count, _ in results]
+    return readings, sine_fit(readings, FRAME_S, SIGNAL_HZ), sum(flagged for _, _, flagged in results)
+
+
+# ---------------------------------------------------------------- bench set-up
+def bench_setup(environment, files=()):
+    """Project root and run folder, once signoff's variables and the project's files are there."""
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_CORNER")
+    if absent := [name for name in needed if not environment.get(name)]:
+        raise ModelError(f"{', '.join(absent)} not set; run the bench through signoff")
+    root = Path.cwd()
+    for path in (root / BLOCKS_DECK, root / NOISE_DECK, root / CONTROL, root / TESTBENCH, *files):
+        path = root / path
+        if not path.is_file():
+            raise ModelError(f"{path.relative_to(root) if path.is_relative_to(root) else path}: no such file")
+    return root, Path(environment["SIGNOFF_DIR"])
+
+
+def corner_terms(environment):
+    """The reading's terms from the corner's netlist and the kit's MIM values, and the step branch's units."""
+    ca, dw = reading.kit_cap_parameters(environment.get("SIGNOFF_CAP", "typ"))
+    text = Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    return reading.dac_terms(text, ca, dw), step_units(text)
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 # ---------------------------------------------------------------- main
@@ -299,31 +402,18 @@ def main(arguments):
     parser.add_argument("--model", default=MODEL, help="model source, relative to the project")
     options = parser.parse_args(arguments)
 
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_CORNER")
-    if absent := [name for name in needed if not os.environ.get(name)]:
-        raise ModelError(f"{', '.join(absent)} not set; run the bench through signoff")
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    root, folder = bench_setup(os.environ, [options.model])
     model = root / options.model
-    for path in (root / BLOCKS_DECK, root / NOISE_DECK, root / CONTROL, root / TESTBENCH, model):
-        if not path.is_file():
-            raise ModelError(f"{path.relative_to(root) if path.is_relative_to(root) else path}: no such file")
-
-    ca, dw = reading.kit_cap_parameters(os.environ.get("SIGNOFF_CAP", "typ"))
-    terms = reading.dac_terms(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"), ca, dw)
+    terms, units = corner_terms(os.environ)
 
     cases, jitter = characterise(folder, root, os.environ)
-    values = parameters(cases, jitter, terms, os.environ["SIGNOFF_PROCESS"])
-    parameter_file = folder / "riccap_model.params"
-    write_parameters(parameter_file, values, os.environ["SIGNOFF_CORNER"])
-
-    log = simulate(folder, root, model, parameter_file)
-    results = conversions(log)
-    readings = [reading.reading(code, count, terms) * 1e15 for code, count in results]
-    fit = sine_fit(readings, FRAME_S, SIGNAL_HZ)
+    values = parameters(cases, jitter, terms, os.environ["SIGNOFF_PROCESS"], units)
+    results = model_conversions(folder, root, model, values, os.environ["SIGNOFF_CORNER"])
+    readings, fit, flagged = score(results, terms)
 
     figures = {
         "sndr_db":              fit["sndr_db"],
+        "flagged":              flagged,
         "signal_ff":            fit["amplitude"],
         "noise_ff":             fit["noise_rms"],
         "mean_reading_pf":      sum(readings) / len(readings) / 1000,
@@ -333,14 +423,16 @@ def main(arguments):
         "balance_code":         cases[2]["array_code"],
         "sensor_t0_ns":         values["sensor_t0_ns"],
         "sensor_k_ns_per_pf":   values["sensor_k_ns_per_pf"],
+        "sensor_k2_ns_per_pf2": values["sensor_k2_ns_per_pf2"],
         "ref_t0_ns":            values["ref_t0_ns"],
         "ref_k_ns_per_pf":      values["ref_k_ns_per_pf"],
+        "ref_k2_ns_per_pf2":    values["ref_k2_ns_per_pf2"],
         "ref_step_ns":          values["ref_step_ns"],
+        "sensor_step_ns":       cases[4]["sensor_period_ns"] - cases[2]["sensor_period_ns"],
         "jitter_white_ppm":     values["jitter_white_ppm"],
         "jitter_flicker_ppm":   values["jitter_flicker_ppm"],
     }
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

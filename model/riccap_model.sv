@@ -35,8 +35,10 @@ module riccap_model (
     real c_test_pf            = 4.0;
     real sensor_t0_ns         = 2000.0;
     real sensor_k_ns_per_pf   = 4500.0;
+    real sensor_k2_ns_per_pf2 = 0.0;
     real ref_t0_ns            = 2000.0;
     real ref_k_ns_per_pf      = 4500.0;
+    real ref_k2_ns_per_pf2    = 0.0;
     real ref_step_ns          = 1350.0;
     real sensor_start_periods = 0.97;
     real ref_start_periods    = 0.97;
@@ -75,8 +77,10 @@ module riccap_model (
         else if (name == "c_test_pf")            c_test_pf            = value;
         else if (name == "sensor_t0_ns")         sensor_t0_ns         = value;
         else if (name == "sensor_k_ns_per_pf")   sensor_k_ns_per_pf   = value;
+        else if (name == "sensor_k2_ns_per_pf2") sensor_k2_ns_per_pf2 = value;
         else if (name == "ref_t0_ns")            ref_t0_ns            = value;
         else if (name == "ref_k_ns_per_pf")      ref_k_ns_per_pf      = value;
+        else if (name == "ref_k2_ns_per_pf2")    ref_k2_ns_per_pf2    = value;
         else if (name == "ref_step_ns")          ref_step_ns          = value;
         else if (name == "sensor_start_periods") sensor_start_periods = value;
         else if (name == "ref_start_periods")    ref_start_periods    = value;
@@ -154,18 +158,19 @@ module riccap_model (
     // Ring periods
     // ------------------------------------------------------------
 
-    // T = t0 + k * C, with a white part drawn for every period
+    // T = t0 + k * C + k2 * C^2, with a white part drawn for every period
     function automatic real sensor_period();
         real load = test_sel ? c_test_pf : c_sensor;
         real error = jitter_white_ppm * normal() + jitter_flicker_ppm * flicker_sensor;
-        return (sensor_t0_ns + sensor_k_ns_per_pf * load) * (1.0 + 1.0e-6 * error);
+        return (sensor_t0_ns + (sensor_k_ns_per_pf + sensor_k2_ns_per_pf2 * load) * load) *
+               (1.0 + 1.0e-6 * error);
     endfunction
 
     function automatic real reference_period(input bit step_on);
         real load = c_base_pf + c_unit_pf * dac_code + (sar ? c_sar_pf : 0.0);
         real error = jitter_white_ppm * normal() + jitter_flicker_ppm * flicker_reference;
-        return (ref_t0_ns + ref_k_ns_per_pf * load + (step_on ? ref_step_ns : 0.0)) *
-               (1.0 + 1.0e-6 * error);
+        return (ref_t0_ns + (ref_k_ns_per_pf + ref_k2_ns_per_pf2 * load) * load +
+                (step_on ? ref_step_ns : 0.0)) * (1.0 + 1.0e-6 * error);
     endfunction
 
     // A lead within the dead zone leaves the decision to chance

@@ -65,14 +65,21 @@ def log(lines, total=None):
 
 def test_log_gives_every_conversion():
     lines = [(15, 40 + n % 7, 0, 0) for n in range(5)]
-    assert model.conversions(log(lines), expected=5) == [(code, count) for code, count, _, _ in lines]
+    assert model.conversions(log(lines), expected=5) == [(code, count, False) for code, count, _, _ in lines]
+
+
+def test_flagged_conversion_is_kept():
+    lines = [(15, 40, 0, 0), (15, 128, 1, 0), (15, 41, 0, 0), (0, 0, 0, 1), (15, 42, 1, 1)]
+    found = model.conversions(log(lines), expected=5)
+    assert [(code, count) for code, count, _ in found] == [(code, count) for code, count, _, _ in lines]
+    assert [flagged for _, _, flagged in found] == [False, True, False, True, True]
 
 
 @pytest.mark.parametrize("text", [
     "",
     log([(15, 40, 0, 0)] * 4),
-    log([(15, 40, 0, 0)] * 4 + [(15, 128, 1, 0)]),
-    log([(15, 40, 0, 0)] * 4 + [(15, 0, 0, 1)]),
+    log([(15, 40, 0, 0)] * 4 + [(15, 129, 1, 0)]),
+    log([(32, 0, 0, 1)] + [(15, 40, 0, 0)] * 4),
     log([(15, 40, 0, 0)] * 5).replace("conversion 3 ", "conversion 4 "),
     log([(15, 40, 0, 0)] * 5).replace("count 40", "count 4O", 1),
     log([(15, 40, 0, 0)] * 5, total=6),
@@ -83,19 +90,88 @@ def test_short_flagged_or_garbled_log_fails(text):
         model.conversions(text, expected=5)
 
 
+# ---------------------------------------------------------------- scoring
+TERMS = {"base": 1.5e-12, "code0": 0.16e-12, "code1": 0.32e-12, "code2": 0.64e-12, "code3": 1.28e-12,
+         "code4": 2.56e-12, "sar": 0.08e-12, "step": 0.3e-12, "test": 4e-12}
+
+
+def test_flagged_conversions_are_scored():
+    clean = [(15, 64 + round(40 * math.sin(2 * math.pi * FREQUENCY * n * INTERVAL)), False) for n in range(1000)]
+    clipped = [(15, 128, True) if n % 50 == 7 else result for n, result in enumerate(clean)]
+    readings, fit, flagged = model.score(clipped, TERMS)
+    assert flagged == 20
+    assert len(readings) == fit["samples"] == 1000
+    assert readings[7] == pytest.approx(model.reading.reading(15, 128, TERMS) * 1e15)
+    assert fit["sndr_db"] < model.score(clean, TERMS)[1]["sndr_db"] - 3
+
+
 # ---------------------------------------------------------------- period fit
 @pytest.mark.parametrize("order", [1, -1])
 def test_period_fit_in_either_order(order):
-    points = [(load, 2800.0 + 2750.0 * load) for load in (1.5, 4.0, 6.5)][::order]
-    t0, k = model.fit_line(points)
-    assert t0 == pytest.approx(2800.0, rel=1e-9)
-    assert k == pytest.approx(2750.0, rel=1e-9)
+    points = [(load, 2800.0 + 2750.0 * load + 9.5 * load * load) for load in (1.5, 4.0, 6.5)][::order]
+    fit = model.fit_period(points)
+    assert fit == pytest.approx((2800.0, 2750.0, 9.5), rel=1e-9)
 
 
-@pytest.mark.parametrize("points", [[(4.0, 14000.0)], [(4.0, 14000.0), (4.0, 14100.0)], [(1.5, 7000.0), (4.0, math.nan)]])
+def test_period_fit_is_exact_at_each_load():
+    points = [(1.5, 7163.3), (4.0, 14185.2), (6.5, 21390.4)]
+    fit = model.fit_period(points)
+    for load, measured in points:
+        assert model.period(fit, load) == pytest.approx(measured, rel=1e-12)
+
+
+def test_straight_periods_give_no_curvature():
+    t0, k, k2 = model.fit_period([(load, 3000.0 + 2760.0 * load) for load in (1.5, 4.0, 6.5)])
+    assert k2 == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    [(4.0, 14000.0)],
+    [(1.5, 7000.0), (4.0, 14000.0)],
+    [(1.5, 7000.0), (4.0, 14000.0), (4.0, 14100.0)],
+    [(1.5, 7000.0), (4.0, math.nan), (6.5, 21000.0)],
+])
 def test_period_fit_refuses_bad_points(points):
     with pytest.raises(model.ModelError):
-        model.fit_line(points)
+        model.fit_period(points)
+
+
+# ---------------------------------------------------------------- parameters
+def ring(load):
+    return 2500.0 + 3100.0 * load - 44.0 * load * load
+
+
+def test_parameters_keep_the_balance_with_the_replica():
+    replica, step, units = 12.4, 820.0, 1.875
+    cases = {}
+    for case, load, code in ((1, 1.5, 0), (2, 4.0, 15), (3, 6.5, 30), (4, 4.0, 15)):
+        on = case == 4
+        reference = model.reading.reading(code, 0, TERMS) * 1e12
+        cases[case] = {"sensor_load_pf": load, "array_code": code, "step_on": int(on),
+                       "sensor_period_ns": ring(load) + code * replica + on * units * replica,
+                       "ref_period_ns": ring(reference) + on * step, "sensor_start_periods": 1.36,
+                       "ref_start_periods": 1.36, "sensor_duty": 0.13, "ref_duty": 0.13}
+    jitter = {"period_jitter_ppm": 77.0, "flicker_period_ppm": 16.0}
+    values = model.parameters(cases, jitter, TERMS, "tt", units)
+    sensor = (values["sensor_t0_ns"], values["sensor_k_ns_per_pf"], values["sensor_k2_ns_per_pf2"])
+    reference = (values["ref_t0_ns"], values["ref_k_ns_per_pf"], values["ref_k2_ns_per_pf2"])
+    assert values["ref_step_ns"] == pytest.approx(step - units * replica)
+
+    # Share of the pass with the step on, circuit against model
+    for load, code in ((2.0, 2), (4.05, 15), (5.0, 21)):
+        array = model.reading.reading(code, 0, TERMS) * 1e12
+        circuit = (ring(load) + code * replica - ring(array)) / (step - units * replica)
+        fitted = (model.period(sensor, load) - model.period(reference, array)) / values["ref_step_ns"]
+        assert fitted == pytest.approx(circuit, abs=1e-9)
+
+
+def test_step_units_from_the_replica():
+    text = ".subckt cap_replica sns code0 sar step en_b vdd vss\n" \
+           "xbranch0 sns plate0 code0 en_b vdd vss cap_dac_branch units=1\n" \
+           "xbranch_step sns plate_step step en_b vdd vss cap_dac_branch units=1.875\n.ends cap_replica\n"
+    assert model.step_units(text) == pytest.approx(1.875)
+    with pytest.raises(model.ModelError):
+        model.step_units(text.replace("units=1.875", ""))
 
 
 # ---------------------------------------------------------------- decks
@@ -108,6 +184,16 @@ def test_blocks_log_needs_every_case():
         model.block_cases(text.replace("block_case = 3", "block_case = 2"))
     with pytest.raises(model.ModelError):
         model.block_cases(text.replace("ref_duty = 0.13\nblock_case = 4", "block_case = 4"))
+
+
+def test_corner_deck_replaces_named_parameters():
+    text = "title\n.lib $PDK_ROOT/x.lib tt\n.include ../circuits/core.sp\n.param vdd = 1.8\n.param csense = 4p\n" \
+           ".param t_max = 20n\n.end\n"
+    deck = model.corner_deck(text, "h.spice", "c.spice", {"vdd": "1.6", "csense": "4.05e-12"}, extra=("s.spice",))
+    assert deck.splitlines() == ["title", ".include h.spice", ".include c.spice", ".include s.spice", ".param vdd = 1.6",
+                                 ".param csense = 4.05e-12", ".param t_max = 20n", ".end"]
+    with pytest.raises(model.ModelError):
+        model.corner_deck(text, "h.spice", "c.spice", {"vdd": "1.6", "shorted": 0})
 
 
 def test_noise_deck_takes_the_corner():

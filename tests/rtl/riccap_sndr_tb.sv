@@ -11,11 +11,13 @@ module riccap_sndr_tb;
     localparam real FIRST_START = 100.0e3;             // ns
     localparam real START_WIDTH = 100.0e3;             // ns
     localparam real UPDATE      = 1.0e3;               // ns, sensor value step
-    localparam real MEAN        = 4.0;                 // pF
-    localparam real AMPLITUDE   = 0.14;                // pF, 280 fF peak to peak
     localparam real FREQUENCY   = 3.0;                 // Hz
-    localparam int  CONVERSIONS = 1000;
     localparam real PI          = 3.141592653589793;
+
+    // Record, which plusargs can change (+mean_pf, +amplitude_pf, +conversions)
+    real mean        = 4.0;                            // pF
+    real amplitude   = 0.14;                           // pF, 280 fF peak to peak
+    int  conversions = 1000;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -27,7 +29,7 @@ module riccap_sndr_tb;
     logic [7:0] count;
     logic       en, sar, dsm, test_sel;
     logic       pd_q, fire, slip_r, slip_s, ring_clk;
-    real        c_sensor = MEAN;
+    real        c_sensor;
 
     riccap_ctrl dut (.*);
 
@@ -53,8 +55,18 @@ module riccap_sndr_tb;
 
     // The phase is taken from the first start, so that conversion n
     // begins at n frames on the sine's own time axis.
+    initial begin
+        if ($test$plusargs("mean_pf=") && !$value$plusargs("mean_pf=%f", mean))
+            $fatal(1, "+mean_pf needs a number");
+        if ($test$plusargs("amplitude_pf=") && !$value$plusargs("amplitude_pf=%f", amplitude))
+            $fatal(1, "+amplitude_pf needs a number");
+        if ($test$plusargs("conversions=") && !$value$plusargs("conversions=%d", conversions))
+            $fatal(1, "+conversions needs a number");
+        c_sensor = mean;
+    end
+
     always #(UPDATE)
-        c_sensor = MEAN + AMPLITUDE * $sin(2.0 * PI * FREQUENCY * ($realtime - FIRST_START) * 1.0e-9);
+        c_sensor = mean + amplitude * $sin(2.0 * PI * FREQUENCY * ($realtime - FIRST_START) * 1.0e-9);
 
     // ------------------------------------------------------------
     // Starts and results
@@ -71,7 +83,7 @@ module riccap_sndr_tb;
     initial begin
         #(FIRST_START / 2.0) rst_n = 1'b1;
         #(FIRST_START / 2.0);
-        for (int n = 0; n < CONVERSIONS; n++) begin
+        for (int n = 0; n < conversions; n++) begin
             start = 1'b1;
             #(START_WIDTH) start = 1'b0;
             #(FRAME - START_WIDTH);
