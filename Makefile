@@ -10,7 +10,7 @@ CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATES   := -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
 export TMPDIR := /tmp
 
-.PHONY: all build layout layout-plot datasheet-plots unit logic flow signoff test crossings clean
+.PHONY: all build layout layout-plot datasheet-plots transfer-curve transfer-curve-run unit logic flow signoff test crossings clean
 
 # ---------------------------------------------------------------- one conversion
 all: build
@@ -50,6 +50,16 @@ layout-plot: layout
 # Datasheet plots from the run tables in doc/data
 datasheet-plots:
 	$(PYTHON_EXE) tools/datasheet_plots.py
+
+# ---------------------------------------------------------------- transfer curve
+# The model at every corner and the transistor points that have finished
+transfer-curve:
+	python3 tools/transfer_curve.py
+
+# Starts the missing transistor points, four at a time, then writes the tables.
+# This takes many CPU hours and runs outside CI.
+transfer-curve-run: build
+	python3 tools/transfer_curve.py --run -j 4
 
 # ---------------------------------------------------------------- tests
 unit:
