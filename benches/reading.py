@@ -20,6 +20,7 @@ from pathlib import Path
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 CONTROLS = ("code0", "code1", "code2", "code3", "code4", "sar", "step")
 DECISIONS = 128
+SKIPPED = 8
 FRAME_S = 10e-3
 CAP_FILES = {"typ": "nom", "high": "high", "low": "low"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -177,6 +178,58 @@ def logic_power_uw(folder):
     return float(match[1])
 
 
+# ---------------------------------------------------------------- valley count
+def vcd_changes(text, names):
+    """Changes of the named one-bit signals of a VCD's top scope, as (tick, value) lists."""
+    codes, changes, tick = {}, {name: [] for name in names}, 0
+    header, body = text.split("$enddefinitions", 1) if "$enddefinitions" in text else ("", "")
+    if not body:
+        raise ReadingError("frame.vcd has no definitions")
+    for size, code, name in re.findall(r"\$var\s+\w+\s+(\d+)\s+(\S+)\s+(\S+)", header):
+        if name in changes and name not in codes.values():
+            if size != "1":
+                raise ReadingError(f"frame.vcd: {name} is {size} bits wide")
+            codes[code] = name
+    if missing := set(names) - set(codes.values()):
+        raise ReadingError(f"frame.vcd lacks {', '.join(sorted(missing))}")
+    for line in body.split("\n")[1:]:
+        line = line.strip()
+        if not line or line.startswith("$") or line[0] in "bBrR":
+            continue
+        if line[0] == "#":
+            if not line[1:].isdigit():
+                raise ReadingError(f"frame.vcd: garbled time {line[:20]}")
+            tick = int(line[1:])
+        elif line[0] in "01xXzZ" and line[1:] in codes:
+            changes[codes[line[1:]]].append((tick, line[0]))
+        elif line[0] not in "01xXzZ":
+            raise ReadingError(f"frame.vcd: unparsed line {line[:20]}")
+    return changes
+
+
+def valley_ones(changes):
+    """Ones of pd_q sampled at the sensor valley edges (ring_clk rising) of the last
+    delta-sigma pass, after the skipped decisions, as the ring_clk counters take them.
+    The dump's last lines can be lost when the simulation stops at ready, so the pass
+    is taken from the last rise of en and must hold every counted valley."""
+    en_rises = [tick for tick, value in changes["en"] if value == "1"]
+    if not en_rises:
+        raise ReadingError("frame.vcd holds no delta-sigma pass")
+    start = en_rises[-1]
+    valleys = [tick for tick, value in changes["ring_clk"] if value == "1" and tick > start]
+    if len(valleys) < SKIPPED + DECISIONS:
+        raise ReadingError(f"{len(valleys)} valley edges in the delta-sigma pass, "
+                           f"fewer than {SKIPPED + DECISIONS}")
+    pd_q = changes["pd_q"]
+    ones = 0
+    for valley in valleys[SKIPPED:SKIPPED + DECISIONS]:
+        before = [value for tick, value in pd_q if tick < valley]
+        if not before or before[-1] not in "01":
+            raise ReadingError(f"pd_q unknown at the valley at tick {valley}")
+        ones += before[-1] == "1"
+    return ones
+
+
 def valid(values):
     """A conversion counts only if ready rose with neither fault nor range."""
     return values["ready"] > 0.5 and values["fault"] < 0.5 and values["range_flag"] < 0.5
@@ -228,6 +281,11 @@ def main(argv):
     ca, dw = kit_cap_parameters(os.environ.get("SIGNOFF_CAP", "typ"))
     terms = dac_terms(netlist.read_text(errors="replace"), ca, dw)
     found = figures(values, terms, logic_power_uw(folder))
+    if found:
+        vcd = (folder / "frame.vcd").read_text(errors="replace")
+        ones = valley_ones(vcd_changes(vcd, ("en", "ring_clk", "pd_q")))
+        found["valley_ones"] = ones
+        found["valley_mismatch"] = abs(ones - int(round(values["count"])))
     for name, value in span_flags(values).items():
         print(f"{name} = {value}")
     if not found:

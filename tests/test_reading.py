@@ -194,3 +194,46 @@ def test_split_test_capacitor_sums_its_units():
     assert terms["test"] == pytest.approx(4 * CA * (22.21 + DW) ** 2)
     assert terms["test"] == pytest.approx(CA * (44.57 + DW) ** 2, rel=1e-4)
     assert terms["code4"] == pytest.approx(16 * CA * (8.795 + DW) ** 2)
+
+
+# ---------------------------------------------------------------- valley count
+def frame_vcd(bits, extra_lines=""):
+    """A dump of one delta-sigma pass: en rises, then each valley samples the next bit."""
+    lines = ["$timescale 100ns $end", "$scope module top $end",
+             "$var wire 1 ! en $end", "$var wire 1 $ ring_clk $end", "$var wire 1 # pd_q $end",
+             "$var wire 5 % code $end", "$upscope $end", "$enddefinitions $end", "#0", "0!", "1$", "0#",
+             "b00000 %", "#10", "1!"]
+    tick = 20
+    for bit in bits:
+        lines += [f"#{tick}", f"{bit}#", f"#{tick + 5}", "0$", f"#{tick + 10}", "1$"]
+        tick += 20
+    return "\n".join(lines) + "\n" + extra_lines
+
+
+def test_valley_ones_skips_the_start_decisions():
+    bits = [1] * 8 + [1, 0, 0] * 42 + [1, 1] + [1] * 4
+    changes = reading.vcd_changes(frame_vcd(bits), ("en", "ring_clk", "pd_q"))
+    assert reading.valley_ones(changes) == 44
+
+
+def test_valley_ones_takes_the_level_before_the_edge():
+    bits = [0] * 8 + [1] * 128
+    changes = reading.vcd_changes(frame_vcd(bits), ("en", "ring_clk", "pd_q"))
+    assert reading.valley_ones(changes) == 128
+    flipped = reading.vcd_changes(frame_vcd([1 - bit for bit in bits]), ("en", "ring_clk", "pd_q"))
+    assert reading.valley_ones(flipped) == 0
+
+
+def test_short_pass_fails():
+    changes = reading.vcd_changes(frame_vcd([1] * 100), ("en", "ring_clk", "pd_q"))
+    with pytest.raises(reading.ReadingError):
+        reading.valley_ones(changes)
+
+
+def test_missing_signal_and_garbled_dump_fail():
+    with pytest.raises(reading.ReadingError):
+        reading.vcd_changes(frame_vcd([1] * 136), ("en", "ring_clk", "pd_q", "fire"))
+    with pytest.raises(reading.ReadingError):
+        reading.vcd_changes(frame_vcd([1] * 136, "#12x\n"), ("en", "ring_clk", "pd_q"))
+    with pytest.raises(reading.ReadingError):
+        reading.vcd_changes(frame_vcd([1] * 136, "?!\n"), ("en", "ring_clk", "pd_q"))
