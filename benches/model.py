@@ -76,6 +76,22 @@ def period(fit, load):
     return t0 + (k + k2 * load) * load
 
 
+def step_capacitance(fit, load, increment):
+    """Capacitance that lengthens the fitted period at load by increment."""
+    t0, k, k2 = fit
+    slope = k + 2 * k2 * load
+    if increment == 0:
+        return 0.0
+    if abs(k2) < 1e-12 * abs(slope):
+        return increment / slope
+
+    # Root of k2 x^2 + slope x - increment nearest increment / slope
+    discriminant = slope * slope + 4 * k2 * increment
+    if slope <= 0 or discriminant < 0:
+        raise ModelError(f"no load on the period fit gives a step of {increment:g} ns at {load:g} pF")
+    return 2 * increment / (slope + math.sqrt(discriminant))
+
+
 def solve(matrix, vector):
     """Gaussian elimination with partial pivoting for a small square system."""
     size = len(vector)
@@ -291,14 +307,14 @@ def parameters(cases, jitter, terms, process, units):
         raise ModelError(f"no dead zone is recorded for process {process!r}")
     to_pf = {name: value * 1e12 for name, value in terms.items()}
 
-    # The code and the step switch the replica's branches onto the sensor
-    # node too, which adds about 3 % of their share of the reference period
-    # to the sensor period. The model's sensor period follows its load alone,
-    # so the replica's share, scaled from the step's by switch width, is
+    # The code switches the replica's branches onto the sensor node too,
+    # which adds about 3 % of their share of the reference period to the
+    # sensor period. The model's sensor period does not follow the code, so
+    # the replica's share, scaled from the sensor step by switch width, is
     # taken off both rings. The difference, which sets the balance, stays.
     sensor_step = cases[4]["sensor_period_ns"] - cases[2]["sensor_period_ns"]
+    reference_step = cases[4]["ref_period_ns"] - cases[2]["ref_period_ns"]
     replica_ns = {n: cases[n]["array_code"] * sensor_step / units for n in (1, 2, 3)}
-    step = cases[4]["ref_period_ns"] - cases[2]["ref_period_ns"] - sensor_step
 
     # Each ring's period through its three loads
     sensor_loads = [cases[n]["sensor_load_pf"] for n in (1, 2, 3)]
@@ -308,9 +324,14 @@ def parameters(cases, jitter, terms, process, units):
 
     slopes = [fit[1] + 2 * fit[2] * load for fit, loads in ((sensor, sensor_loads), (reference, reference_loads))
               for load in (min(loads), max(loads))]
-    if min(slopes) <= 0 or step <= 0:
+    if min(slopes) <= 0 or reference_step <= 0 or sensor_step < 0:
         raise ModelError(f"periods do not grow with the load (slopes {', '.join(f'{s:g}' for s in slopes)} ns/pF, "
-                         f"step {step:g} ns)")
+                         f"steps {reference_step:g} and {sensor_step:g} ns)")
+
+    # Both steps as capacitances on the fitted curves at case 2's loads, so
+    # that their increments follow each ring's slope as a capacitor's do
+    reference_step_pf = step_capacitance(reference, reference_loads[1], reference_step)
+    sensor_step_pf = step_capacitance(sensor, sensor_loads[1], sensor_step)
     return {
         "c_base_pf":            to_pf["base"],
         "c_unit_pf":            to_pf["code0"],
@@ -323,7 +344,8 @@ def parameters(cases, jitter, terms, process, units):
         "ref_t0_ns":            reference[0],
         "ref_k_ns_per_pf":      reference[1],
         "ref_k2_ns_per_pf2":    reference[2],
-        "ref_step_ns":          step,
+        "ref_step_pf":          reference_step_pf,
+        "sensor_step_pf":       sensor_step_pf,
         "sensor_start_periods": cases[2]["sensor_start_periods"],
         "ref_start_periods":    cases[2]["ref_start_periods"],
         "sensor_duty":          cases[2]["sensor_duty"],
@@ -427,7 +449,9 @@ def main(arguments):
         "ref_t0_ns":            values["ref_t0_ns"],
         "ref_k_ns_per_pf":      values["ref_k_ns_per_pf"],
         "ref_k2_ns_per_pf2":    values["ref_k2_ns_per_pf2"],
-        "ref_step_ns":          values["ref_step_ns"],
+        "ref_step_pf":          values["ref_step_pf"],
+        "sensor_step_pf":       values["sensor_step_pf"],
+        "ref_step_ns":          cases[4]["ref_period_ns"] - cases[2]["ref_period_ns"],
         "sensor_step_ns":       cases[4]["sensor_period_ns"] - cases[2]["sensor_period_ns"],
         "jitter_white_ppm":     values["jitter_white_ppm"],
         "jitter_flicker_ppm":   values["jitter_flicker_ppm"],

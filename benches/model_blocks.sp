@@ -94,13 +94,22 @@ xload_r  pk_r  0 0 vdd_ring vdd_ring  load_r  sky130_fd_sc_hd__buf_2
 * case 2 with the step on. Periods are taken over the three cycles after the
 * first peak, start from en_buf to the first peak, and duty from the second
 * peak edge to the valley edge after it.
+*
+* Where 6.5 pF lies above code 31 (fast), case 3 takes the sensor to the
+* middle of code 31's window instead, so that both rings' fits span the same
+* loads. With the sensor fitted to 6.5 pF, the model read up to 16 fF high
+* near the top of the range at fast.
 .control
 set numdgt = 10
 save v(pk_s) v(pk_r) v(en_buf)
 set case = 1
 foreach load 1.5e-12 4e-12 6.5e-12 4e-12
-  alter csense = $load
-  let code = floor(($load - cbase - csar) / cunit)
+  let cload = $load
+  if cload > cbase + csar + 31.5 * cunit
+    let cload = cbase + csar + 31.5 * cunit
+  end
+  alter csense = $&cload
+  let code = floor((cload - cbase - csar) / cunit)
   if code < 0
     let code = 0
   end
@@ -135,7 +144,7 @@ foreach load 1.5e-12 4e-12 6.5e-12 4e-12
   meas tran valley_r when v(pk_r)=$&vmid fall=1 td=$&r2
 
   let block_case = $case
-  let sensor_load_pf = $load * 1e12
+  let sensor_load_pf = cload * 1e12
   let array_code = code
   let step_on = step
   let sensor_period_ns = (s4 - up_s) / 3 * 1e9

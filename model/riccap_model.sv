@@ -25,6 +25,7 @@ module riccap_model (
     // Typical-corner placeholders, overwritten by the characterisation's
     // file. Periods follow 2.0 + 4.5 * C us, the start the startup row
     // (19.4 us at the 4.0 pF code), the dead zone the edges bench at tt.
+    // The sensor step is the replica's share of the step at tt, 2.8 %.
     // The jitter is the noise row's estimate (0.053 fF white, 0.127 fF
     // flicker) referred back to the period, which was taken at slow and
     // 70 C because no typical figure is at hand.
@@ -39,7 +40,8 @@ module riccap_model (
     real ref_t0_ns            = 2000.0;
     real ref_k_ns_per_pf      = 4500.0;
     real ref_k2_ns_per_pf2    = 0.0;
-    real ref_step_ns          = 1350.0;
+    real ref_step_pf          = 0.3;
+    real sensor_step_pf       = 0.0085;
     real sensor_start_periods = 0.97;
     real ref_start_periods    = 0.97;
     real sensor_duty          = 0.5;
@@ -81,7 +83,8 @@ module riccap_model (
         else if (name == "ref_t0_ns")            ref_t0_ns            = value;
         else if (name == "ref_k_ns_per_pf")      ref_k_ns_per_pf      = value;
         else if (name == "ref_k2_ns_per_pf2")    ref_k2_ns_per_pf2    = value;
-        else if (name == "ref_step_ns")          ref_step_ns          = value;
+        else if (name == "ref_step_pf")          ref_step_pf          = value;
+        else if (name == "sensor_step_pf")       sensor_step_pf       = value;
         else if (name == "sensor_start_periods") sensor_start_periods = value;
         else if (name == "ref_start_periods")    ref_start_periods    = value;
         else if (name == "sensor_duty")          sensor_duty          = value;
@@ -158,19 +161,22 @@ module riccap_model (
     // Ring periods
     // ------------------------------------------------------------
 
-    // T = t0 + k * C + k2 * C^2, with a white part drawn for every period
-    function automatic real sensor_period();
-        real load = test_sel ? c_test_pf : c_sensor;
+    // T = t0 + k * C + k2 * C^2, with a white part drawn for every period.
+    // Each step is a capacitance on its ring's node, so its period
+    // increment follows the ring's slope at the load it is added to.
+    function automatic real sensor_period(input bit step_on);
+        real load = (test_sel ? c_test_pf : c_sensor) + (step_on ? sensor_step_pf : 0.0);
         real error = jitter_white_ppm * normal() + jitter_flicker_ppm * flicker_sensor;
         return (sensor_t0_ns + (sensor_k_ns_per_pf + sensor_k2_ns_per_pf2 * load) * load) *
                (1.0 + 1.0e-6 * error);
     endfunction
 
     function automatic real reference_period(input bit step_on);
-        real load = c_base_pf + c_unit_pf * dac_code + (sar ? c_sar_pf : 0.0);
+        real load = c_base_pf + c_unit_pf * dac_code + (sar ? c_sar_pf : 0.0) +
+                    (step_on ? ref_step_pf : 0.0);
         real error = jitter_white_ppm * normal() + jitter_flicker_ppm * flicker_reference;
-        return (ref_t0_ns + (ref_k_ns_per_pf + ref_k2_ns_per_pf2 * load) * load +
-                (step_on ? ref_step_ns : 0.0)) * (1.0 + 1.0e-6 * error);
+        return (ref_t0_ns + (ref_k_ns_per_pf + ref_k2_ns_per_pf2 * load) * load) *
+               (1.0 + 1.0e-6 * error);
     endfunction
 
     // A lead within the dead zone leaves the decision to chance
@@ -226,14 +232,15 @@ module riccap_model (
         real sensor_time, reference_time, pd_time, extra_time;
         real reference_peak_time, third_peak_time, reference_lead;
         bit  sensor_at_peak, reference_at_peak, pd_value;
-        bit  alive, delta_sigma, step_on, flag, bit_held, lost;
+        bit  alive, delta_sigma, step_on, step_s_on, flag, bit_held, lost;
         int  sensor_peaks, reference_peaks, lead;
 
         delta_sigma = dsm & ~sar;
         step_on     = delta_sigma;
+        step_s_on   = delta_sigma;
         if (delta_sigma)
             draw_flicker();
-        t_sensor    = sensor_period();
+        t_sensor    = sensor_period(step_s_on);
         t_reference = reference_period(step_on);
 
         now                 = 0.0;
@@ -317,12 +324,15 @@ module riccap_model (
                 end
             end
 
-            // Sensor valley, which is ring_clk's rising edge
+            // Sensor valley, which is ring_clk's rising edge and where
+            // the replica's step follows the held decision
             else if (now == sensor_time) begin
                 ring_clk = 1'b1;
                 if (sar && sensor_peaks == 3)
                     fire = 1'b1;
-                t_sensor       = sensor_period();
+                if (delta_sigma)
+                    step_s_on = bit_held;
+                t_sensor       = sensor_period(step_s_on);
                 sensor_time    = now + (1.0 - sensor_duty) * t_sensor;
                 sensor_at_peak = 1'b1;
             end

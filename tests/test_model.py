@@ -141,28 +141,48 @@ def ring(load):
     return 2500.0 + 3100.0 * load - 44.0 * load * load
 
 
+@pytest.mark.parametrize("fit, load", [((2500.0, 3100.0, -44.0), 4.0), ((2500.0, 3100.0, -44.0), 1.5),
+                                       ((3000.0, 2760.0, 0.0), 4.0)])
+def test_step_capacitance_gives_the_increment(fit, load):
+    for step in (0.3, 0.009):
+        increment = model.period(fit, load + step) - model.period(fit, load)
+        assert model.step_capacitance(fit, load, increment) == pytest.approx(step, rel=1e-9)
+    assert model.step_capacitance(fit, load, 0.0) == 0.0
+
+
 def test_parameters_keep_the_balance_with_the_replica():
-    replica, step, units = 12.4, 820.0, 1.875
+    # Both steps are capacitors, and the replica's share per code unit is
+    # its step's share at 4.0 pF over the step's units, as the bench assumes.
+    step, replica_step, units = 0.3, 0.0085, 1.875
+    replica = (ring(4.0 + replica_step) - ring(4.0)) / units
     cases = {}
     for case, load, code in ((1, 1.5, 0), (2, 4.0, 15), (3, 6.5, 30), (4, 4.0, 15)):
         on = case == 4
         reference = model.reading.reading(code, 0, TERMS) * 1e12
         cases[case] = {"sensor_load_pf": load, "array_code": code, "step_on": int(on),
-                       "sensor_period_ns": ring(load) + code * replica + on * units * replica,
-                       "ref_period_ns": ring(reference) + on * step, "sensor_start_periods": 1.36,
+                       "sensor_period_ns": ring(load + on * replica_step) + code * replica,
+                       "ref_period_ns": ring(reference + on * step), "sensor_start_periods": 1.36,
                        "ref_start_periods": 1.36, "sensor_duty": 0.13, "ref_duty": 0.13}
     jitter = {"period_jitter_ppm": 77.0, "flicker_period_ppm": 16.0}
     values = model.parameters(cases, jitter, TERMS, "tt", units)
     sensor = (values["sensor_t0_ns"], values["sensor_k_ns_per_pf"], values["sensor_k2_ns_per_pf2"])
     reference = (values["ref_t0_ns"], values["ref_k_ns_per_pf"], values["ref_k2_ns_per_pf2"])
-    assert values["ref_step_ns"] == pytest.approx(step - units * replica)
+    assert "ref_step_ns" not in values
+    assert values["sensor_step_pf"] == pytest.approx(replica_step, rel=1e-6)
+    assert values["ref_step_pf"] == pytest.approx(step, rel=0.05)
 
-    # Share of the pass with the step on, circuit against model
-    for load, code in ((2.0, 2), (4.05, 15), (5.0, 21)):
+    # Share of the pass with the step on, circuit against model. The fitted
+    # reference lacks the replica's slope, which leaves up to 0.25 % of a pass.
+    def share(sensor_off, sensor_on, reference_off, reference_on):
+        return (sensor_off - reference_off) / (reference_on - reference_off - (sensor_on - sensor_off))
+
+    for load, code in ((2.0, 2), (4.05, 15), (5.0, 21), (6.4, 30)):
         array = model.reading.reading(code, 0, TERMS) * 1e12
-        circuit = (ring(load) + code * replica - ring(array)) / (step - units * replica)
-        fitted = (model.period(sensor, load) - model.period(reference, array)) / values["ref_step_ns"]
-        assert fitted == pytest.approx(circuit, abs=1e-9)
+        circuit = share(ring(load) + code * replica, ring(load + replica_step) + code * replica,
+                        ring(array), ring(array + step))
+        fitted = share(model.period(sensor, load), model.period(sensor, load + values["sensor_step_pf"]),
+                       model.period(reference, array), model.period(reference, array + values["ref_step_pf"]))
+        assert fitted == pytest.approx(circuit, abs=2.5e-3)
 
 
 def test_step_units_from_the_replica():

@@ -44,8 +44,8 @@ TESTBENCH = "tests/rtl/riccap_transfer_tb.sv"
 CONTROL = "rtl/riccap_ctrl.sv"
 MODEL = "model/riccap_model.sv"
 MODEL_SOURCES = [*datasheet_tables.SOURCES["model"], TESTBENCH]
-CONVERSION_SOURCES = ["benches/conversion.sp", "benches/reading.py", "circuits", CONTROL, "rtl/riccap_cosim.sv",
-                      "tools/synth.tcl"]
+CONVERSION_SOURCES = ["benches/conversion.sp", "circuits", CONTROL, "rtl/riccap_cosim.sv", "tools/synth.tcl"]
+POST = "benches/reading.py"
 
 SPICE_ENDED = "Note: Simulation executed from .control section"
 RUN_VALUES = ("ready", "fault", "range_flag", "code", "count", "csense", "test_mode")
@@ -228,6 +228,8 @@ def read_run(folder, corner, sensor):
     post = run / "post.log"
     if not post.is_file():
         return "failed", None, "no post.log, so signoff did not run benches/reading.py"
+    if (ROOT / POST).stat().st_mtime > post.stat().st_mtime:
+        return "stale", None, f"{POST} changed after this run's post.log was written"
     post_text = post.read_text(errors="replace")
     if error := re.search(r"(?m)^error: (.*)$", post_text):
         return "failed", None, f"benches/reading.py: {error[1].strip()}"

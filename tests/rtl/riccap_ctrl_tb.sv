@@ -147,7 +147,8 @@ module riccap_ctrl_tb;
 
     // Ones in 128 decisions at which the average reference period meets the sensor's
     function automatic real balance(input real c, input int code_value);
-        return 128.0 * (sensor_period(c) - reference_period(code_value, 1'b0)) / model.ref_step_ns;
+        real step = model.ref_k_ns_per_pf * model.ref_step_pf - model.sensor_k_ns_per_pf * model.sensor_step_pf;
+        return 128.0 * (sensor_period(c) - reference_period(code_value, 1'b0)) / step;
     endfunction
 
     function automatic int stream_ones();
@@ -255,14 +256,13 @@ module riccap_ctrl_tb;
     endtask
 
     // Both rings' periods scaled together, which keeps every decision
-    real sensor_t0, sensor_k, reference_t0, reference_k, reference_step;
+    real sensor_t0, sensor_k, reference_t0, reference_k;
 
     task automatic keep_periods();
         sensor_t0      = model.sensor_t0_ns;
         sensor_k       = model.sensor_k_ns_per_pf;
         reference_t0   = model.ref_t0_ns;
         reference_k    = model.ref_k_ns_per_pf;
-        reference_step = model.ref_step_ns;
     endtask
 
     task automatic scale_rings(input real factor);
@@ -270,7 +270,6 @@ module riccap_ctrl_tb;
         model.sensor_k_ns_per_pf = factor * sensor_k;
         model.ref_t0_ns          = factor * reference_t0;
         model.ref_k_ns_per_pf    = factor * reference_k;
-        model.ref_step_ns        = factor * reference_step;
     endtask
 
     // Scales the rings so that every SAR fire lands at offset ns from a
