@@ -22,23 +22,26 @@ Supply Voltage Tolerant Capacitive Sensor Readout" (Section II).
 
 ## 1 Results
 
-Every figure below comes from kit transistors with junction areas on every
-device, simulated with `signoff sim signoff/riccap.toml BENCH --corner CORNER
---samples 0` on this tree unless its run says otherwise. The ring pair is
-drawn and extracted (section 5). ring_pair_psrr is judged on the extraction
-and the other rows on the schematic, which carries no wire loads now that the
-layout supplies them. The typical-corner conversions were run on the
-previous tree, whose schematic carried estimated wire loads of 2 to 19 fF a
-net. Every conversion figure comes from one whole frame with the logic in the
-loop, whose logic dump, ring outputs and phase-detector outputs were read.
-Rows that miss, or are not measured in CI, stand in `signoff/pending`.
+Every transistor figure below comes from kit transistors with junction areas
+on every device, simulated with `signoff sim signoff/riccap.toml BENCH
+--corner CORNER --samples 0` on this tree, or by `signoff run` in CI, unless
+its run says otherwise. The ring pair is drawn and extracted (section 5).
+ring_pair_psrr is judged on the extraction and the other rows on the
+schematic, which carries no wire loads now that the layout supplies them.
+The whole conversions were run to their end outside CI, on a copy of the
+configuration without CI's five-minute stop (`make` does the same), and for
+each one the logic dump was read: 128 strobes on bit_clk whose ones sum to
+count, the bench's own count of pd_q at the sensor valley edges equal to
+count, no slip in the delta-sigma pass and steady ring_clk periods. Model
+figures come from the model bench at each corner (section 3). Rows that
+miss, or are not measured in CI, stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical | within 40 fF | -1.3 fF (code 15, count 42, ready after 2.75 ms) | conversion, tt, 4.0 pF |
+| function_typical | within 40 fF | -1.3 fF (code 15, count 42, ready 2.72 ms after start) | conversion, tt, 4.0 pF |
 | reading_accuracy | within 9 fF | tt: +0.3 fF at 2.0 pF (code 2, count 77), -1.4 fF at 5.0 pF (code 21, count 59); slow: -1.1 fF at 2.0 pF (code 1, count 50), +2.2 fF at 5.0 pF (code 17, count 83); fast: +0.3 fF at 2.0 pF (code 4, count 57), +1.9 fF at 5.0 pF (code 25, count 93) | conversion, each corner, 2.0 and 5.0 pF |
-| function_range | within 58 fF | -1.2 fF (code 26, count 59, ready after 3.55 ms) | conversion, tt, 5.8 pF |
-| test_reading | within 3 % | -0.14 % (code 15, count 40) tt; +0.005 % (code 15, count 55) fast | conversion, tt and fast, TEST mode |
+| function_range | within 58 fF | -1.2 fF tt (code 26, count 59), -0.6 fF slow (code 22, count 40), -0.6 fF fast (code 31, count 74) | conversion, each corner, 5.8 pF |
+| test_reading | within 3 % | +0.031 % tt (code 15, count 43), -0.053 % slow (code 14, count 98), +0.005 % fast (code 15, count 55) | conversion, each corner, TEST mode |
 | power | at most 1.5 uW | 0.75 uW (0.47 analog, 0.28 logic) | conversion, tt, 4.0 pF |
 | balance_psrr | at most 0.75 % | 0.0030 % tt, 0.0033 % slow, 0.029 % fast | balance, each corner |
 | ring_pair_psrr | at most 0.75 % | 0.141 % tt, 0.125 % slow, 0.147 % fast | balance, each corner, drawn and extracted pair, `signoff run signoff/ring_pair.toml` |
@@ -46,19 +49,25 @@ Rows that miss, or are not measured in CI, stand in `signoff/pending`.
 | noise | at most 0.7 fF | 0.137 fF (0.053 white, 0.127 flicker) | noise, slow at 70 C, a .noise estimate |
 | balance_psrr_mismatch | at most 0.75 % | 0.27 % worst of 30 samples | balance, tt, `--samples 30` |
 | balance_spread | at most 1.0 % | 0.75 % one sigma | balance, tt, `--samples 30` |
+| sndr | at least 38 dB | 38.6 dB tt, 39.1 dB slow, 40.5 dB fast, no conversion flagged | model, each corner |
+| sndr_stretch | at least 42 dB (stretch) | not met, as sndr | model, each corner |
+| model_agreement | at most 0.02 | 0.0078 at tt (4.050 pF: transistors code 15, count 64; model code 15, count 65, before the model's steps became capacitances, after which the model gives count 64) | agreement, tt |
+| logic_bench | 0 failures | 0 | logic, testbench around the model on the RTL and the gate netlist |
 | logic_reset | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
+| flow_setup_slack | at least 0 ns | 297 ns | flow, slow and fast corners with a 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.20 ns | flow, slow and fast corners with a 5 % derate |
+| flow_violations | 0 | 0 | flow, routed block |
 
-The conversions at 5.8 pF were not run to the end at slow and fast, nor
-TEST mode at slow. Each finished conversion
-ended with no slip in the delta-sigma pass, 128 strobes on bit_clk whose
-ones sum to count, and both rings at the same number of peaks. The
-power figure takes the analog supply charge up to ready and, for the idle
-rest of the frame, the supply current of the clk period before start
-(6.0 nA). The logic's share is OpenSTA's average over the run up
-to ready, which bounds it from above.
+The sndr row is met with the bench's fixed seed by 0.6 dB at tt. Before the
+model's last change other seeds gave down to 37.9 dB at tt, so the margin
+is thin (doc/notes/sndr-margin.md). The power figure takes the analog supply
+charge up to ready and, for the idle rest of the frame, the supply current
+of the clk period before start. The logic's share is OpenSTA's average over
+the run up to ready, which bounds it from above. At the fast corner, outside
+the row's conditions, the same conversion takes 1.7 to 1.9 uW.
 
-The project's own rows hold the phase detector, the start-up and the sensors
-outside the span.
+The project's own rows hold the phase detector, the start-up and restart,
+the valley count and the sensors outside the span.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -68,11 +77,13 @@ outside the span.
 | pd_crossing_slip | 0 | 0 at each corner | edges, each corner |
 | pd_extra_peak, pd_missing_peak | 1 | 1 at each corner | edges, each corner |
 | startup_time | at most 60 us | 19.4 us tt, 36.0 us slow, 13.3 us fast | startup, each corner |
-| span_open | range at count 0, or fault | range, count 0 (ready at 0.75 ms) | span, tt, 0.2 pF, in CI |
-| span_below | range at count 0, or fault | range, count 0 (ready at 0.78 ms) | span, tt, 1.0 pF, in CI |
-| span_above | range at count 128, or fault | range, count 128 (slip_r after 30 decisions, ready at 1.91 ms) | span, tt, 7.0 pF, alone with the 75-minute stop (35 CPU minutes); this tree's CI stopped it at 40 minutes |
-| span_far_above | range at count 128, or fault | range, count 128 (ready at 1.27 ms) | span, tt, 8 pF, in CI |
-| span_shorted | fault, or range at count 0 | fault after the first SAR time-out (ready at 0.47 ms) | span, tt, sensor shorted to vss, in CI |
+| sar_restart | at most 1 mV | 2.0e-5 mV tt, 2.1e-5 mV slow, 2.2e-5 mV fast | restart, each corner |
+| valley_count | 0 | 0 in every whole conversion above | conversion, each corner (outside CI) |
+| span_open | range at count 0, or fault | range, count 0 (ready 0.65 ms after start) | span, tt, 0.2 pF, `signoff run signoff/span.toml` |
+| span_below | range at count 0, or fault | range, count 0 (ready 0.68 ms after start) | span, tt, 1.0 pF |
+| span_above | range at count 128, or fault | range, count 128 (slip_r after 30 decisions, ready 1.81 ms after start) | span, tt, 7.0 pF |
+| span_far_above | range at count 128, or fault | range, count 128 (ready 1.17 ms after start) | span, tt, 8 pF |
+| span_shorted | fault, or range at count 0 | fault after the first SAR time-out (ready 0.37 ms after start) | span, tt, sensor shorted to vss |
 
 ## 2 Sources
 
@@ -88,48 +99,67 @@ The tree holds one block a file.
 | layout/ring_pair.tcl | Magic script that draws the ring pair from the kit's generators |
 | rtl/riccap_ctrl.sv | conversion control: FSM, SAR register, ring_clk-domain counters, slip and run-length checks, synchronisers, time-outs |
 | rtl/riccap_cosim.sv | riccap_ctrl wrapped for ngspice's d_cosim |
+| model/riccap_model.sv | real-number model of riccap_core, its parameters read from a file that the model bench writes |
+| flow/ | riccap_ctrl through the stock OpenROAD flow: configuration, constraints and the script that reports slack and violations |
 | benches/ | ngspice decks (conversion, balance, startup, edges, noise) and their post scripts |
 | tests/ | unit tests of the measurement code, logic testbenches, planted faults |
-| tools/ | Yosys synthesis and OpenSTA power scripts of the logic, the crossing-corner runs, the layout plot |
-| signoff/ | sign-off configurations, the locked limits and the open list |
+| tools/ | Yosys synthesis and OpenSTA power scripts of the logic, the crossing-corner runs, the layout plot, the datasheet's tables and plots, the transfer curve |
+| signoff/ | sign-off configurations (riccap.toml for every locked row, span.toml for the sensors outside the span, ring_pair.toml for the drawn pair), the locked limits and the open list |
 | doc/ | design review findings, the crossing-corner table and notes on design failures |
 
 ## 3 Benches
 
 The benches below are run by sign-off at every corner that their rows name.
-CPU times were taken with /usr/bin/time while four to nine runs shared the
-eight cores. A run's CPU time grows with the load, by up to 2.5 times
-between three and nine runs (doc/notes/conversion-cpu.md).
+CPU times were taken with /usr/bin/time while seven to nine runs shared the
+eight cores. A run's CPU time grows with the load (doc/notes/conversion-cpu.md).
 
 | Bench | Kind | Prints | CPU time |
 |---|---|---|---|
-| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, flag_below, flag_above | 48 to 75 minutes at tt, 4.0 pF; 84 to 114 minutes at slow and fast, 2.0 and 5.0 pF |
-| span | the conversion deck for the sensors outside the span | flag_below, flag_above | 3 to 30 minutes alone; the 7.0 pF case passed 40 minutes under CI's load |
-| balance | deck, ring pair at each corner's 4.0 pF code and step weight, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 1.5 to 3 minutes on the schematic, 6 to 7 minutes on the extracted pair |
+| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, valley_mismatch, flag_below, flag_above | 31 to 37 minutes at tt and fast, 34 to 44 minutes at slow |
+| span | the conversion deck for the sensors outside the span, in signoff/span.toml | flag_below, flag_above | 3 to 15 minutes |
+| agreement | command, one conversion with the residue at half a step on the transistors, then the model at the same input with its jitter off | frac_error, both codes, counts and readings | 34 minutes at tt |
+| model | command, ring pair characterised at the corner (periods at three loads, step, start, duty, the noise deck), then 1000 model conversions of a 4.0 pF, 280 fF peak-to-peak 3 Hz sine | sndr_db, flagged, mean_reading_pf, the model's parameters | 54 to 71 seconds |
+| balance | deck, ring pair at each corner's 4.0 pF code and step weight, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 0.7 to 1.5 minutes on the schematic, 6 to 7 minutes on the extracted pair |
 | startup | deck, ring pair released from reset at the corner's 4.0 pF code | startup_us | 4 to 8 seconds |
-| edges | deck, phase detector driven by ring-like edges in both modes, with an extra and a missing peak | unclocked_changes, dead_zone_ns, sar_margin_ns, slip figures | 5 minutes |
+| restart | deck, ring pair at 6.5 pF and code 31 stopped at each ring's peak edge, levels after one clk period of reset | restart_residue_mv | 9 to 13 seconds |
+| edges | deck, phase detector driven by ring-like edges in both modes, with an extra and a missing peak | unclocked_changes, dead_zone_ns, sar_margin_ns, decision_delay_ns, slip figures | 5 minutes |
 | noise | deck with .noise of the loaded conversion stage, white and 1/f parts referred apart | input_noise_ff | under 1 minute |
-| logic | command, reset test of riccap_ctrl in Icarus on the RTL and the gate netlist | reset_unknowns | seconds |
+| logic | command, self-checking testbench of riccap_ctrl around the model and reset test, each on the RTL and the gate netlist in Icarus | failures, reset_unknowns | 5 seconds |
+| flow | command, riccap_ctrl through the stock OpenROAD flow on two threads, timed at the slow and fast corners | setup_slack_ns, hold_slack_ns, violations | 4 minutes |
 
 The conversion deck runs the gate netlist of riccap_ctrl in Icarus through
 d_cosim, and OpenSTA takes the logic's power from that run's activity dump.
 It runs at the simulator's default tolerances with every time step held to
 20 ns, because longer steps shorten the ring periods by up to 15 %
 (doc/notes/ring-period-step-size.md). The run stops when ready rises. CI
-stops each conversion after five minutes, because it cannot end within CI's
-time, and gives the out-of-span cases, which end sooner, 75 minutes.
+stops each conversion and agreement run after five minutes, because they
+cannot end within CI's time, and gives the out-of-span cases 75 minutes.
+
+Three planted faults run in CI, each a patch applied to a copy of the tree:
+a Schmitt trigger without hysteresis (caught by startup_time), the 300 fF
+step drawn at the unit's size (caught by sndr, the model bench then flags
+about half of its conversions and gives about 10 dB), and the last skipped
+delta-sigma decision counted (caught by logic_bench). signoff/ring_pair.toml
+carries the fourth, a test unit left off its plate net, caught by LVS.
 
 ## 4 Use
 
-`make` builds the logic and runs one 4.0 pF conversion at the typical corner,
-printing its reading; it takes 50 to 75 CPU minutes. `make layout` draws
-the ring pair into build/layout/ring_pair.gds, and `make layout-plot` redraws
-doc/ring_pair_layout.png from it. `make test` builds
-everything, runs the unit tests and the logic testbenches, and runs
-sign-off. `make crossings` runs the start-up, balance and edges benches at the
-corner crossings that the specification's ranges allow and writes
-doc/crossings.md. CI runs `bash .ci/run`, which builds, tests and runs
-sign-off in a clean clone and prints `signoff/pending`.
+`make` builds the logic and runs one 4.0 pF conversion at the typical corner
+to its end, printing its reading; it takes about 30 CPU minutes. `make
+layout` draws the ring pair into build/layout/ring_pair.gds, and `make
+layout-plot` redraws doc/ring_pair_layout.png from it. `make logic` runs the
+logic testbenches, and `make flow` takes riccap_ctrl through the OpenROAD
+flow. `make transfer-curve` runs the model over 1.5 to 6.5 pF at each corner
+and collects the transistor points that have been run into
+doc/transfer_curve.md, and `make transfer-curve-run` starts the missing
+transistor points, four at a time (many CPU hours, outside CI). `make
+datasheet-plots` redraws doc/plots from the run tables in doc/data, which
+tools/datasheet_tables.py writes from sign-off run folders. `make crossings`
+runs the start-up, balance and edges benches at the corner crossings that
+the specification's ranges allow and writes doc/crossings.md. `make test`
+builds everything, runs the unit tests and the logic testbenches, and runs
+sign-off. CI runs `bash .ci/run`, which builds, tests and runs sign-off in a
+clean clone and prints `signoff/pending`.
 
 The project needs the sign-off tool `signoff`, installed on the machine; it is
 not part of this tree. `signoff run signoff/riccap.toml` judges every row of
@@ -137,9 +167,10 @@ the specification and ends with one verdict line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with
-read_slang, OpenSTA, Magic, KLayout's Python module (under PYTHON_EXE, for the
-plot only) and the sky130A PDK under PDK_ROOT. pytest is installed by
-`.ci/run` into a virtual environment under build/.
+read_slang, OpenSTA, OpenROAD with its stock flow scripts under FLOW_HOME,
+Magic, KLayout's Python module (under PYTHON_EXE, for the plots only) and the
+sky130A PDK under PDK_ROOT. pytest is installed by `.ci/run` into a virtual
+environment under build/. The datasheet is doc/datasheet.md.
 
 ## 5 Layout
 
@@ -176,18 +207,23 @@ configuration therefore still simulates the schematic pair, as listed in
 ## 6 Status
 
 The whole converter works on the transistors with the control logic in the
-loop. At the typical corner the 2.0, 4.0, 5.0 and 5.8 pF conversions and the
-TEST-mode conversion read within 1.4 fF, and at the slow and fast corners the
-2.0 and 5.0 pF conversions read within 2 fF. The open sensor, 1.0 pF, 7.0 pF,
-8 pF and the shorted sensor each end with range at the right end or with
-fault. The ring pair is drawn, DRC-clean and matched, and meets its supply
-row on the extraction.
+loop. Every whole conversion run on this tree reads within 2.3 fF: 2.0, 5.0
+and 5.8 pF and TEST mode at each corner, and 4.0 pF at the typical corner.
+The TEST-mode readings lie within 0.06 % of the test capacitor. The open
+sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor each end with range at
+the right end or with fault. The ring pair is drawn, DRC-clean and matched,
+and meets its supply row on the extraction. The real-number model takes its
+parameters from the ring pair at each corner, meets the SNDR row, and gives
+the transistors' code and count within one count at every whole conversion
+compared (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
+no violation and positive slack at the slow and fast corners.
 
-A whole conversion costs 48 to 75 CPU minutes at the typical corner, against
-the 10 minutes planned, because half the time points sit at the 20 ns step
-ceiling, the other half follow ring edges, and the phase detector holds most
-of the transistors. CI therefore stops each conversion after five minutes,
-so the conversion rows give no figure in CI and stand in `signoff/pending`
-with the figures above. The extraction's MIM excess keeps the models
-configuration on the schematic pair. Every open row, part and fault stands in
-`signoff/pending`, which CI prints.
+A whole conversion costs 31 to 44 CPU minutes with eight runs on the eight
+cores, against the 10 minutes planned, because half the time points sit at
+the 20 ns step ceiling, the other half follow ring edges, and the phase
+detector holds most of the transistors. CI therefore stops each conversion
+after five minutes, so the conversion rows and the agreement row give no
+figure in CI and stand in `signoff/pending` with the figures above. The
+extraction's MIM excess keeps the models configuration on the schematic pair.
+Of the transfer curve's 63 transistor points 7 have been run. Every open row,
+part and fault stands in `signoff/pending`, which CI prints.

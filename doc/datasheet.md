@@ -1,0 +1,290 @@
+# riccap datasheet
+
+riccap is a capacitance-to-digital readout IP on SKY130 for solar-harvested
+sensor nodes. It converts a grounded 1.5 to 6.5 pF sensor 100 times per second
+within 1.5 uW, from a 1.6 to 1.95 V rail at 0 to 70 C. A sensor ring and a
+reference ring, both capacitance-controlled oscillators, are compared by a
+flip-flop phase detector. A 5-bit SAR pass on a binary MIM array and a
+128-cycle incremental delta-sigma pass on a 300 fF step balance the reference
+against the sensor, so supply drift cancels at balance.
+
+Every figure in this datasheet names its run. Figures marked *schematic* come
+from kit transistors with junction areas on every device, with the control
+logic in the loop where a whole conversion is run. Figures marked *extracted*
+come from the drawn ring pair, and figures marked *model* from the real-number
+model of Section 7. Commands are given once in Section 4.1.
+
+## 1 Block diagram
+
+The sensor and the reference ring are identical. The reference ring's load is
+the 1.5 pF base, the binary array and the step, and the sensor ring carries a
+replica of every array branch without its capacitor.
+
+    sensor ──TG┐                                          clk start rst_n test
+    Ctest ───TG┴─ sensor ring ─┐                                 │
+                               ├─ phase detector ── pd_q, fire ─▶ riccap_ctrl ─▶ code count ready
+    Cbase + array + step ──TG── reference ring ─┘  slip_r, slip_s ▶     │        fault range bitstream
+                                                   ring_clk ─────────▶ │
+              ▲                                                        │
+              └────────────────── code, sar, dsm, en ◀─────────────────┘
+
+## 2 Pins
+
+The IP has the pins below. Inputs are sampled on clk through two-flop
+synchronisers.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.6 to 1.95 V |
+| sensor | analog | sensor electrode, the other plate on vss |
+| clk | input | 32.768 kHz control clock |
+| rst_n | input | asynchronous reset, low active |
+| start | input | rising edge requests a conversion, ignored while busy |
+| test | input | replaces the sensor by the on-chip 4.0 pF test capacitor, sampled at start |
+| busy | output | conversion running |
+| ready | output | new result held, until the next start |
+| code[4:0] | output | SAR code |
+| count[7:0] | output | ones in the 128 counted delta-sigma decisions, 0 to 128 |
+| range | output | the sensor lies outside the span, and count is clipped to the end it left by |
+| fault | output | no ring edge within its time-out, or a slip after decisions of both signs |
+| bitstream, bit_clk | output | raw delta-sigma decision and its strobe, exactly the 128 counted decisions |
+
+## 3 Operation
+
+### 3.1 Reading
+
+The reading is
+
+    C = Cbase + code * Clsb + count / 128 * Cstep
+
+with each term at its MIM's value at the process corner: Cbase 1.5 pF, Clsb
+160 fF and Cstep 300 fF at typical MIM. A host that does not know the corner
+uses the typical values, and the TEST-mode reading of Section 6 trims the
+gain.
+
+### 3.2 Conversion
+
+A rising edge on start begins the SAR pass. Each of its five steps holds both
+rings in reset for one clk period with the trial code and the 80 fF SAR
+offset set, releases them together and waits for the phase detector's third
+peak comparison (fire). The decision is taken half a clk period after fire is
+seen. The delta-sigma pass then restarts both rings at the final code. At each
+sensor peak the phase detector decides whether the reference leads, and the
+step follows that decision at the reference's next valley. The first eight
+decisions are not counted, the next 128 are counted and strobed on
+bit_clk, and ready rises when the pass ends. The rings are stopped and their
+loads clamped to vss between conversions.
+
+### 3.3 Timing
+
+The following table gives the time from the start edge to ready in whole
+transistor conversions. The conversion time grows with the sensor and with
+the slower rings of the slow corner.
+
+| Sensor | tt | slow | fast |
+|---|---|---|---|
+| 2.0 pF | 1.81 ms | 3.15 ms | 1.35 ms |
+| 4.0 pF | 2.72 ms | | |
+| 5.0 pF | 3.09 ms | 5.96 ms | 2.17 ms |
+| 5.8 pF | 3.55 ms | 6.75 ms | 2.33 ms |
+| TEST mode | 2.72 ms | 5.56 ms | 1.72 ms |
+
+A conversion must be started at most once per 10 ms frame. The SAR time-out
+is 9 clk periods a step and the delta-sigma time-out 266 periods, so the
+longest conversion ends within 9.8 ms.
+
+### 3.4 Out-of-span sensors and faults
+
+A sensor outside the span ends with range set and count at the end it left
+by, or with fault set. The following table gives the sensors that were
+converted outside the span.
+
+| Sensor | Result | Run |
+|---|---|---|
+| open (0.2 pF) | range, count 0, ready 0.65 ms after start | span, tt, schematic |
+| 1.0 pF | range, count 0, ready 0.68 ms after start | span, tt, schematic |
+| 7.0 pF | range, count 128 (slip_r after 30 decisions), ready 1.81 ms after start | span, tt, schematic |
+| 8 pF | range, count 128, ready 1.17 ms after start | span, tt, schematic |
+| shorted to vss | fault after the first SAR time-out, ready 0.37 ms after start | span, tt, schematic |
+
+rst_n is asynchronous and returns every output to zero in any state, a start
+while busy is ignored, and test is sampled only at start. The logic
+testbench covers each of these around the model (logic_bench in Section 4.2).
+
+## 4 Electrical characteristics
+
+### 4.1 Runs
+
+The figures come from the sign-off benches, run by `signoff sim
+signoff/riccap.toml BENCH --corner CORNER --samples 0` on the schematic ring
+pair, or by `signoff run` in CI. A whole conversion takes 31 to 44 CPU
+minutes, so CI stops it after five minutes, and the conversion figures below
+come from whole runs of the same deck outside CI. The logic dump of each of
+those runs was read for its 128 strobes, its count of pd_q at the valley
+edges and the absence of slips. The corners are tt (1.8 V, 27 C), slow (ss,
+1.6 V, 0 C, MIM and resistors high) and fast (ff, 1.95 V, 70 C, MIM and
+resistors low).
+
+### 4.2 Specification rows
+
+The following table gives each row of the specification with its limit and
+its figure at each corner.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| function_typical, 4.0 pF | within 40 fF | -1.3 fF | | | schematic, conversion |
+| reading_accuracy, 2.0 pF | within 9 fF | +0.3 fF | -1.1 fF | +0.3 fF | schematic, conversion |
+| reading_accuracy, 5.0 pF | within 9 fF | -1.4 fF | +2.2 fF | +1.9 fF | schematic, conversion |
+| function_range, 5.8 pF | within 58 fF | -1.2 fF | -0.6 fF | -0.6 fF | schematic, conversion |
+| test_reading | within 3 % | +0.031 % | -0.053 % | +0.005 % | schematic, conversion in TEST mode |
+| balance_psrr | at most 0.75 % | 0.0030 % | 0.0033 % | 0.029 % | schematic, balance |
+| ring_pair_psrr | at most 0.75 % | 0.141 % | 0.125 % | 0.147 % | extracted, balance |
+| balance_psrr_mismatch | at most 0.75 % | 0.27 % worst of 30 | | | schematic, balance, 30 samples |
+| balance_spread | at most 1.0 % | 0.75 % | | | schematic, balance, 30 samples |
+| ring_startup | at most 60 us | 19.4 us | 36.0 us | 13.3 us | schematic, balance |
+| noise | at most 0.7 fF | | 0.137 fF at 70 C | | schematic, noise (.noise estimate) |
+| power, 4.0 pF | at most 1.5 uW | 0.75 uW | | | schematic, conversion at 1.8 V |
+| sndr | at least 38 dB | 38.6 dB | 39.1 dB | 40.5 dB | model |
+| sndr_stretch | at least 42 dB | 38.6 dB | 39.1 dB | 40.5 dB | model, not met |
+| model_agreement | at most 0.02 | 0.0078 | | | schematic and model, agreement |
+| logic_bench | 0 failures | 0 | | | logic testbench around the model |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gate netlist |
+| flow_setup_slack | at least 0 ns | 297 ns | | | OpenROAD, slow and fast corners, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.20 ns | | | OpenROAD, slow and fast corners, 5 % derate |
+| flow_violations | 0 | 0 | | | OpenROAD, routed block |
+
+Power at the fast corner, outside the
+row's conditions, is 1.7 uW at 2.0 pF and 1.9 uW at 5.0 pF. The sndr row holds
+with the model bench's fixed seed. Before the model's last change, other
+seeds gave down to 37.9 dB at tt.
+
+### 4.3 Curves
+
+The reading error against the sensor is shown for the model at each corner
+over 1.5 to 6.5 pF, with the whole transistor conversions that were run
+(doc/transfer_curve.md). Crosses mark model points that set range.
+
+![Reading error against sensor](plots/transfer_error.png)
+
+The balance ratio at each corner's 4.0 pF code stays within 0.04 % over the
+supply range.
+
+![Balance ratio against supply](plots/balance_supply.png)
+
+The 30-sample mismatch run at the typical corner spreads the balance ratio by
+0.75 % one sigma about 100.02 %.
+
+![Balance ratio under mismatch](plots/balance_mismatch.png)
+
+The noise of the loaded conversion stage at the slow corner and 70 C is a
+white floor and a 1/f part, each fitted to the .noise spectrum and referred
+to the input separately.
+
+![Stage noise spectrum](plots/noise_spectrum.png)
+
+The model's output over 1000 conversions of a 4.0 pF sensor with a 280 fF
+peak-to-peak 3 Hz sine shows the harmonics of the quantisation error of the
+128-cycle pass.
+
+![Model output spectrum](plots/model_spectrum.png)
+
+## 5 Span
+
+The span follows the MIM values at the corner. The following table gives the
+lowest and highest readings that the array and the step can balance, from
+the drawn MIM sizes with each corner's capacitance per area and edge.
+
+| Corner | Cbase | Clsb | Cstep | Span |
+|---|---|---|---|---|
+| tt | 1.500 pF | 160.0 fF | 299.9 fF | 1.50 to 6.76 pF |
+| slow (MIM high) | 1.684 pF | 182.2 fF | 339.6 fF | 1.68 to 7.67 pF |
+| fast (MIM low) | 1.326 pF | 139.4 fF | 262.8 fF | 1.33 to 5.91 pF |
+
+The full 1.5 to 6.5 pF range therefore holds at typical MIM, and 1.68 to
+5.91 pF holds at every corner. A range switch for larger sensors is not part
+of this IP.
+
+## 6 TEST mode and gain trim
+
+With test high at start, the sensor ring converts the on-chip 4.0 pF test
+capacitor, four 22.21 um MIM units in parallel, in place of the sensor. The
+host reads code and count, or the raw bitstream with bit_clk, and compares the
+reading with the test capacitor's nominal value. Because the test capacitor
+and the array are MIMs of the same layer, their ratio holds over the corners,
+and the TEST reading gives a one-point gain trim for the sensor reading.
+
+## 7 Model
+
+model/riccap_model.sv is a real-number SystemVerilog model of the core, for a
+chip's own simulations with rtl/riccap_ctrl.sv. Each ring is a period
+generator, T = t0 + k C + k2 C^2, with its start from the clamped state, its
+duty and its period jitter. The step is a capacitance added to the reference
+load at the reference's valley edge, and the replica's share of it to the
+sensor load at the sensor's own valley edge, so its weight follows each
+ring's slope. The white part of the jitter is drawn every period and the
+flicker part once per delta-sigma pass, from a seeded generator. The phase
+detector keeps its whole-period range, its dead zone and its slip outputs.
+
+The model has the core's ports to riccap_ctrl and one more input, c_sensor, a
+real in pF that may move during a conversion. Its parameters are read from a
+text file of name and value lines given by the plusarg +riccap_params=FILE.
+Without it the model takes typical placeholders. The model bench writes that
+file at each corner into its run folder from simulations of the ring pair
+(three sensor loads at their codes, the step, start and duty) and from the
+noise bench's referral. The following table gives the parameters that it
+wrote.
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| c_base_pf | 1.5 | 1.684 | 1.326 |
+| c_unit_pf | 0.16 | 0.1822 | 0.1394 |
+| c_step_pf | 0.2999 | 0.3396 | 0.2628 |
+| c_sar_pf | 0.08001 | 0.09191 | 0.06909 |
+| c_test_pf | 4 | 4.498 | 3.53 |
+| sensor_t0_ns | 2608 | 4568 | 1863 |
+| sensor_k_ns_per_pf | 3033 | 6495 | 1751 |
+| sensor_k2_ns_per_pf2 | -43.3 | -76 | -27.43 |
+| ref_t0_ns | 2601 | 4594 | 1834 |
+| ref_k_ns_per_pf | 3039 | 6494 | 1768 |
+| ref_k2_ns_per_pf2 | -44.3 | -76.87 | -29.68 |
+| ref_step_pf | 0.3063 | 0.3472 | 0.2698 |
+| sensor_step_pf | 0.008669 | 0.00941 | 0.008794 |
+| sensor_start_periods | 1.364 | 1.214 | 1.552 |
+| ref_start_periods | 1.361 | 1.211 | 1.545 |
+| sensor_duty | 0.1313 | 0.09854 | 0.164 |
+| ref_duty | 0.1314 | 0.09872 | 0.1641 |
+| pd_delay_ns | 13.3 | 13.3 | 13.3 |
+| dead_zone_ns | 7.45 | 14.9 | 7.45 |
+| jitter_white_ppm | 77.12 | 79.92 | 80.43 |
+| jitter_flicker_ppm | 16.38 | 20.63 | 13.71 |
+
+With its jitter off, the model gives the transistors' code and count at four
+of the seven transistor points of the transfer curve and at the agreement
+bench's 4.05 pF, and one count more at the other three (doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
+within 5.7 fF of the sensor at tt, 6.9 fF at slow and 6.7 fF at fast.
+
+## 8 Layout
+
+The ring pair is drawn by layout/ring_pair.tcl in Magic from the kit's
+device generators. The two rings are mirror images about the vertical axis,
+each bit's 160 fF units sit in whole columns under its switches with 51 dummy
+units around the array, and the two load nodes run down the axis between vss
+shields. The drawn pair is DRC-clean, matches its schematic with 249 devices,
+and takes 0.148 mm2.
+
+![Ring pair layout](ring_pair_layout.png)
+
+## 9 Open items
+
+The items below are not met or not built, as listed in signoff/pending, which
+gives each with its best figure.
+
+| Item | State |
+|---|---|
+| reading_accuracy, function_typical, function_range, test_reading, power, valley_count | met in every whole conversion run, but a whole conversion cannot end within CI's time, so CI stops it and the rows give no figure there |
+| model_agreement | 0.0078 at tt outside CI, slow and fast not yet compared, no figure in CI for the same reason |
+| conversion CPU time | 31 to 44 CPU minutes a conversion against 10 planned |
+| conversion at ten times tighter tolerances | to be compared at each corner |
+| extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
+| transfer curve on the transistors | 7 of 63 points run |
+| sndr_stretch | not met, 38.6 to 40.5 dB against 42 dB |
