@@ -32,17 +32,19 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - high
      - An nfet clamp on every load node and array plate, on while en is low,
        identical in both rings.
-     - conversion bench, ``reading_accuracy`` at 5.0 pF (+3.3 fF at the
-       typical corner); the other corners and the SAR bench at the slow corner
-       with 6.5 pF are *open*.
+     - restart bench, ``sar_restart`` (2e-5 mV left after one clk period
+       at each corner, rings stopped at a peak edge with 6.5 pF at code 31);
+       conversion bench, ``reading_accuracy`` at 5.0 pF (-1.4 fF tt, +2.2 fF
+       slow, +1.9 fF fast, outside CI).
    * - 2
      - At cap low the largest reference is 5.91 pF, so a 6.5 pF sensor reads
        590 fF low. At cap high the base is 1.68 pF.
      - high
      - The every-corner function row converts 5.8 pF. The span at each MIM
        corner is stated in the datasheet. Range switching comes later.
-     - conversion bench, ``function_range``; the transfer curve over 1.5 to
-       6.5 pF at each corner is *open*.
+     - conversion bench, ``function_range``; ``make transfer-curve``
+       (doc/transfer_curve.md), whose transistor points are 7 of 63 so far
+       (*open*).
    * - 3
      - Each on-bit adds its switch junction and plate wiring to the reference
        node only, up to 126 fF at code 21.
@@ -80,8 +82,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        carry up to -4.2 fF of start error against a 3.0 fF line.
      - medium
      - The first eight decisions of the pass are not counted.
-     - conversion bench, ``function_typical`` (+1.0 fF at 4.0 pF, typical);
-       the model's residue sweep is *open*.
+     - conversion bench, ``function_typical`` (-1.3 fF at 4.0 pF, typical);
+       the model's residue sweep in doc/transfer_curve.md (worst 5.7 fF tt,
+       6.9 fF slow, 6.7 fF fast, against the 9 fF reading budget).
    * - 8
      - The first peak from 0 V depends on the charge current and VH alone, the
        period on both currents and the window. The offset between them is
@@ -104,15 +107,16 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        the counter, a race that timing analysis cannot see.
      - medium
      - Count and strobe on the sensor valley edge.
-     - conversion bench at every corner; the bench's own count of bits sampled
-       at the valley is *open*.
+     - conversion bench, ``valley_count``: the bench's count of pd_q at the
+       valley edges equals count in every whole conversion run (outside CI).
    * - 11
      - With 93 balance runs and a transistor conversion inside the model bench,
        CI takes 45 to 50 minutes.
      - medium
      - PSRR at every corner plus the 30-sample run at typical, a separate
        agreement bench, faults aimed at short benches, rows longest first.
-     - CI's own time, recorded in the README.
+     - CI's own time, printed by ``.ci/run`` (29 minutes on 8 cores with the
+       out-of-span cases in their own configuration).
    * - 12
      - The delta-sigma detector sampled the reference's output level, which is
        high for 10 to 14 % of a period. At the slow corner the loop's lead
@@ -201,8 +205,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        periods, and its step-on run after one period, and the planted fault
        aims at a short start-up bench. Bypass and longer step ceilings were
        tried and not kept. A conversion still takes 48 to 75 CPU minutes at
-       the typical corner, depending on the machine's load, so CI stops
-       conversions after five minutes.
+       the typical corner on an earlier machine and 31 to 46 CPU minutes on
+       this one with eight runs sharing it, so CI stops conversions after
+       five minutes.
      - README bench table; ``conversion_cpu`` and ``ci_time`` in
        ``signoff/pending``.
    * - 23
@@ -227,8 +232,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - medium
      - The decision is taken on the sensor peak, so the retiming flop on the
        reference valley has the lead less the output-high time in hand.
-     - conversion bench at 2.0 pF, slow corner; the model's residue sweep is
-       *open*.
+     - conversion bench at 2.0 pF, slow corner (-1.1 fF); the model's
+       residue sweep at slow over codes 0 to 2 (worst -5.6 fF,
+       doc/transfer_curve.md).
    * - 26
      - A sensor just outside the span may not slip within the pass, and read
        the span's end with range clear.
@@ -268,7 +274,8 @@ simulation. Each was checked against the circuits as built.
        wrong sign.
      - medium
      - psrr_pct is an absolute value. frac_error must be one too.
-     - balance bench; the agreement bench is *open*.
+     - balance bench; agreement bench, ``tests/test_agreement.py`` (either
+       order gives the same frac_error).
    * - R3
      - In TEST mode the sensor node's replicas are disconnected, so the
        one-point trim adds the array's parasitics to every later reading.

@@ -115,7 +115,7 @@ eight cores. A run's CPU time grows with the load (doc/notes/conversion-cpu.md).
 
 | Bench | Kind | Prints | CPU time |
 |---|---|---|---|
-| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, valley_mismatch, flag_below, flag_above | 31 to 37 minutes at tt and fast, 34 to 44 minutes at slow |
+| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, valley_mismatch, flag_below, flag_above | 31 to 37 minutes at tt and fast, 34 to 46 minutes at slow |
 | span | the conversion deck for the sensors outside the span, in signoff/span.toml | flag_below, flag_above | 3 to 15 minutes |
 | agreement | command, one conversion with the residue at half a step on the transistors, then the model at the same input with its jitter off | frac_error, both codes, counts and readings | 34 minutes at tt |
 | model | command, ring pair characterised at the corner (periods at three loads, step, start, duty, the noise deck), then 1000 model conversions of a 4.0 pF, 280 fF peak-to-peak 3 Hz sine | sndr_db, flagged, mean_reading_pf, the model's parameters | 54 to 71 seconds |
@@ -218,7 +218,7 @@ the transistors' code and count within one count at every whole conversion
 compared (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
 no violation and positive slack at the slow and fast corners.
 
-A whole conversion costs 31 to 44 CPU minutes with eight runs on the eight
+A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
 cores, against the 10 minutes planned, because half the time points sit at
 the 20 ns step ceiling, the other half follow ring edges, and the phase
 detector holds most of the transistors. CI therefore stops each conversion

@@ -79,7 +79,7 @@ loads clamped to vss between conversions.
 
 The following table gives the time from the start edge to ready in whole
 transistor conversions. The conversion time grows with the sensor and with
-the slower rings of the slow corner.
+the slower rings of the slow corner. Blank cells were not run.
 
 | Sensor | tt | slow | fast |
 |---|---|---|---|
@@ -117,7 +117,7 @@ testbench covers each of these around the model (logic_bench in Section 4.2).
 
 The figures come from the sign-off benches, run by `signoff sim
 signoff/riccap.toml BENCH --corner CORNER --samples 0` on the schematic ring
-pair, or by `signoff run` in CI. A whole conversion takes 31 to 44 CPU
+pair, or by `signoff run` in CI. A whole conversion takes 31 to 46 CPU
 minutes, so CI stops it after five minutes, and the conversion figures below
 come from whole runs of the same deck outside CI. The logic dump of each of
 those runs was read for its 128 strobes, its count of pd_q at the valley
@@ -283,7 +283,7 @@ gives each with its best figure.
 |---|---|
 | reading_accuracy, function_typical, function_range, test_reading, power, valley_count | met in every whole conversion run, but a whole conversion cannot end within CI's time, so CI stops it and the rows give no figure there |
 | model_agreement | 0.0078 at tt outside CI, slow and fast not yet compared, no figure in CI for the same reason |
-| conversion CPU time | 31 to 44 CPU minutes a conversion against 10 planned |
+| conversion CPU time | 31 to 46 CPU minutes a conversion against 10 planned |
 | conversion at ten times tighter tolerances | to be compared at each corner |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
 | transfer curve on the transistors | 7 of 63 points run |
