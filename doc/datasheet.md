@@ -208,10 +208,17 @@ of this IP.
 
 With test high at start, the sensor ring converts the on-chip 4.0 pF test
 capacitor, four 22.21 um MIM units in parallel, in place of the sensor. The
-host reads code and count, or the raw bitstream with bit_clk, and compares the
-reading with the test capacitor's nominal value. Because the test capacitor
-and the array are MIMs of the same layer, their ratio holds over the corners,
-and the TEST reading gives a one-point gain trim for the sensor reading.
+host reads code and count, or the raw bitstream with bit_clk. The test
+capacitor and the array are MIMs of the same layer, so a TEST reading taken
+with the nominal term values reads close to 4.0 pF at every MIM corner, and
+its departure from 4.0 pF is the converter's own gain error at that die's
+balance (ring mismatch, 0.75 % one sigma in the mismatch run). Dividing later
+readings by the TEST reading over 4.0 pF trims that error at one point. The
+trim cannot see the MIM corner itself. A reading taken with nominal term
+values is scaled by the ratio of nominal to actual MIM capacitance, about
+-11 % to +13 % over the corners (Section 5), while the rows of Section 4.2 take
+each term at its corner value. Section 4.2 gives the TEST-mode
+readings against the test capacitor's value at each corner.
 
 ## 7 Model
 
