@@ -51,7 +51,7 @@ miss, or are not measured in CI, stand in `signoff/pending`.
 | balance_spread | at most 1.0 % | 0.75 % one sigma | balance, tt, `--samples 30` |
 | sndr | at least 38 dB | 38.6 dB tt, 39.1 dB slow, 40.5 dB fast, no conversion flagged | model, each corner |
 | sndr_stretch | at least 42 dB (stretch) | not met, as sndr | model, each corner |
-| model_agreement | at most 0.02 | 0.0078 at tt (4.050 pF: transistors code 15, count 64; model code 15, count 65, before the model's steps became capacitances, after which the model gives count 64) | agreement, tt |
+| model_agreement | at most 0.02 | 0.0078 tt (4.050 pF: transistors code 15, count 64; model 15, 65), 0.0078 slow (4.587 pF: 15, 64 against 15, 65), 0 fast (3.548 pF: 15, 64 both) | agreement, each corner, outside CI |
 | logic_bench | 0 failures | 0 | logic, testbench around the model on the RTL and the gate netlist |
 | logic_reset | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
 | flow_setup_slack | at least 0 ns | 297 ns | flow, slow and fast corners with a 5 % derate |
@@ -117,7 +117,7 @@ eight cores. A run's CPU time grows with the load (doc/notes/conversion-cpu.md).
 |---|---|---|---|
 | conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, valley_mismatch, flag_below, flag_above | 31 to 37 minutes at tt and fast, 34 to 46 minutes at slow |
 | span | the conversion deck for the sensors outside the span, in signoff/span.toml | flag_below, flag_above | 3 to 15 minutes |
-| agreement | command, one conversion with the residue at half a step on the transistors, then the model at the same input with its jitter off | frac_error, both codes, counts and readings | 34 minutes at tt |
+| agreement | command, one conversion with the residue at half a step on the transistors, then the model at the same input with its jitter off | frac_error, both codes, counts and readings | 32 to 44 minutes |
 | model | command, ring pair characterised at the corner (periods at three loads, step, start, duty, the noise deck), then 1000 model conversions of a 4.0 pF, 280 fF peak-to-peak 3 Hz sine | sndr_db, flagged, mean_reading_pf, the model's parameters | 54 to 71 seconds |
 | balance | deck, ring pair at each corner's 4.0 pF code and step weight, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 0.7 to 1.5 minutes on the schematic, 6 to 7 minutes on the extracted pair |
 | startup | deck, ring pair released from reset at the corner's 4.0 pF code | startup_us | 4 to 8 seconds |

@@ -146,7 +146,7 @@ its figure at each corner.
 | power, 4.0 pF | at most 1.5 uW | 0.75 uW | | | schematic, conversion at 1.8 V |
 | sndr | at least 38 dB | 38.6 dB | 39.1 dB | 40.5 dB | model |
 | sndr_stretch | at least 42 dB | 38.6 dB | 39.1 dB | 40.5 dB | model, not met |
-| model_agreement | at most 0.02 | 0.0078 | | | schematic and model, agreement |
+| model_agreement | at most 0.02 | 0.0078 | 0.0078 | 0 | schematic and model, agreement |
 | logic_bench | 0 failures | 0 | | | logic testbench around the model |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gate netlist |
 | flow_setup_slack | at least 0 ns | 297 ns | | | OpenROAD, slow and fast corners, 5 % derate |
@@ -289,7 +289,7 @@ gives each with its best figure.
 | Item | State |
 |---|---|
 | reading_accuracy, function_typical, function_range, test_reading, power, valley_count | met in every whole conversion run, but a whole conversion cannot end within CI's time, so CI stops it and the rows give no figure there |
-| model_agreement | 0.0078 at tt outside CI, slow and fast not yet compared, no figure in CI for the same reason |
+| model_agreement | 0.0078, 0.0078 and 0 at tt, slow and fast outside CI, no figure in CI for the same reason |
 | conversion CPU time | 31 to 46 CPU minutes a conversion against 10 planned |
 | conversion at ten times tighter tolerances | to be compared at each corner |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
