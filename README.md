@@ -51,7 +51,7 @@ miss, or are not measured in CI, stand in `signoff/pending`.
 | balance_spread | at most 1.0 % | 0.75 % one sigma | balance, tt, `--samples 30` |
 | sndr | at least 38 dB | 38.6 dB tt, 39.1 dB slow, 40.5 dB fast, no conversion flagged | model, each corner |
 | sndr_stretch | at least 42 dB (stretch) | not met, as sndr | model, each corner |
-| model_agreement | at most 0.02 | 0.0078 tt (4.050 pF: transistors code 15, count 64; model 15, 65), 0.0078 slow (4.587 pF: 15, 64 against 15, 65), 0 fast (3.548 pF: 15, 64 both) | agreement, each corner, outside CI |
+| model_agreement | at most 0.02 | 0.0078 tt (4.050 pF: transistors code 15, count 64; model 15, 65, before its steps became capacitances), 0.0078 slow (4.587 pF: 15, 64 against 15, 65), 0 fast (3.548 pF: 15, 64 both) | agreement, each corner, outside CI |
 | logic_bench | 0 failures | 0 | logic, testbench around the model on the RTL and the gate netlist |
 | logic_reset | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
 | flow_setup_slack | at least 0 ns | 297 ns | flow, slow and fast corners with a 5 % derate |
