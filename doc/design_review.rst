@@ -43,7 +43,7 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - The every-corner function row converts 5.8 pF. The span at each MIM
        corner is stated in the datasheet. Range switching comes later.
      - conversion bench, ``function_range``; ``make transfer-curve``
-       (doc/transfer_curve.md), whose transistor points are 7 of 63 so far
+       (doc/transfer_curve.md), whose transistor points are 9 of 63 so far
        (*open*).
    * - 3
      - Each on-bit adds its switch junction and plate wiring to the reference

@@ -225,5 +225,5 @@ detector holds most of the transistors. CI therefore stops each conversion
 after five minutes, so the conversion rows and the agreement row give no
 figure in CI and stand in `signoff/pending` with the figures above. The
 extraction's MIM excess keeps the models configuration on the schematic pair.
-Of the transfer curve's 63 transistor points 7 have been run. Every open row,
+Of the transfer curve's 63 transistor points 9 have been run. Every open row,
 part and fault stands in `signoff/pending`, which CI prints.

@@ -201,7 +201,10 @@ the drawn MIM sizes with each corner's capacitance per area and edge.
 | fast (MIM low) | 1.326 pF | 139.4 fF | 262.8 fF | 1.33 to 5.91 pF |
 
 The full 1.5 to 6.5 pF range therefore holds at typical MIM, and 1.68 to
-5.91 pF holds at every corner. A range switch for larger sensors is not part
+5.91 pF holds at every corner. A count of 0 or 128 sets range, so a sensor
+within one count (Cstep / 128, 2.3 fF at typical) of either end is flagged:
+1.5 pF at tt ends with range and count 0 (conversion, tt, 1.5 pF,
+schematic), while 6.5 pF reads -2.5 fF (code 30, count 84). A range switch for larger sensors is not part
 of this IP.
 
 ## 6 TEST mode and gain trim
@@ -293,5 +296,5 @@ gives each with its best figure.
 | conversion CPU time | 31 to 46 CPU minutes a conversion against 10 planned |
 | conversion at ten times tighter tolerances | to be compared at each corner |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
-| transfer curve on the transistors | 7 of 63 points run |
+| transfer curve on the transistors | 9 of 63 points run |
 | sndr_stretch | not met, 38.6 to 40.5 dB against 42 dB |
