@@ -213,9 +213,10 @@ The TEST-mode readings lie within 0.06 % of the test capacitor. The open
 sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor each end with range at
 the right end or with fault. The ring pair is drawn, DRC-clean and matched,
 and meets its supply row on the extraction. The real-number model takes its
-parameters from the ring pair at each corner, meets the SNDR row, and gives
-the transistors' code and count within one count at every whole conversion
-compared (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
+parameters from the ring pair at each corner and meets the SNDR row. With
+its jitter off it gives the transistors' code and count, or one count more,
+at eight of the nine transfer points run, and three counts more at 6.5 pF at
+tt (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
 no violation and positive slack at the slow and fast corners.
 
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight

@@ -268,9 +268,11 @@ wrote.
 | jitter_white_ppm | 77.12 | 79.92 | 80.43 |
 | jitter_flicker_ppm | 16.38 | 20.63 | 13.71 |
 
-With its jitter off, the model gives the transistors' code and count at four
-of the seven transistor points of the transfer curve and at the agreement
-bench's 4.05 pF, and one count more at the other three (doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
+With its jitter off, the model gives the transistors' code and count at five
+of the nine transistor points of the transfer curve (1.5 pF at tt with range
+in both) and at the agreement bench's inputs within one count, one count more
+at three points, and three counts more at 6.5 pF at tt, where its curvature
+fit is least exact (doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
 within 5.7 fF of the sensor at tt, 6.9 fF at slow and 6.7 fF at fast.
 
 ## 8 Layout
