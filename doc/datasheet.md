@@ -271,8 +271,8 @@ wrote.
 With its jitter off, the model gives the transistors' code and count at five
 of the nine transistor points of the transfer curve (1.5 pF at tt with range
 in both) and at the agreement bench's inputs within one count, one count more
-at three points, and three counts more at 6.5 pF at tt, where its curvature
-fit is least exact (doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
+at three points, and three counts more at 6.5 pF at tt
+(doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
 within 5.7 fF of the sensor at tt, 6.9 fF at slow and 6.7 fF at fast.
 
 ## 8 Layout
