@@ -111,7 +111,9 @@ The tree holds one block a file.
 
 The benches below are run by sign-off at every corner that their rows name.
 CPU times were taken with /usr/bin/time while seven to nine runs shared the
-eight cores. A run's CPU time grows with the load (doc/notes/conversion-cpu.md).
+eight cores. A run's CPU time grows with the load: the typical 4.0 pF
+conversion, run alone on an idle machine by `make`, took 27.7 CPU minutes
+(doc/notes/conversion-cpu.md).
 
 | Bench | Kind | Prints | CPU time |
 |---|---|---|---|
@@ -145,7 +147,7 @@ carries the fourth, a test unit left off its plate net, caught by LVS.
 ## 4 Use
 
 `make` builds the logic and runs one 4.0 pF conversion at the typical corner
-to its end, printing its reading; it takes about 30 CPU minutes. `make
+to its end, printing its reading; it took 27.7 CPU minutes on an idle machine. `make
 layout` draws the ring pair into build/layout/ring_pair.gds, and `make
 layout-plot` redraws doc/ring_pair_layout.png from it. `make logic` runs the
 logic testbenches, and `make flow` takes riccap_ctrl through the OpenROAD
@@ -220,7 +222,7 @@ tt (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
 no violation and positive slack at the slow and fast corners.
 
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
-cores, against the 10 minutes planned, because half the time points sit at
+cores and 27.7 alone on an idle machine, against the 10 minutes planned, because half the time points sit at
 the 20 ns step ceiling, the other half follow ring edges, and the phase
 detector holds most of the transistors. CI therefore stops each conversion
 after five minutes, so the conversion rows and the agreement row give no

@@ -47,6 +47,15 @@ A 30 ns ceiling would save about a quarter of the points in the delta-sigma
 pass, where half the points follow ring edges, and none of these options
 comes near the fivefold saving needed.
 
+## On an idle machine
+
+The typical 4.0 pF conversion run alone on the machine (`make`, under
+/usr/bin/time, no other simulation running) took 1664 CPU seconds (27.7
+minutes) for the same code 15 and count 42 (error -1.33 fF, ready 2.723 ms
+after start): about 0.54 CPU seconds per simulated microsecond, against 1.3
+with eight runs on the eight cores. Idle, the conversion is 2.8 times over
+the 10 minutes planned, and the load alone does not explain the miss.
+
 ## Status
 
 The deck keeps KLU, the default tolerances and the 20 ns ceiling. The
