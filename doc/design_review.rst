@@ -206,8 +206,8 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        aims at a short start-up bench. Bypass and longer step ceilings were
        tried and not kept. A conversion still takes 48 to 75 CPU minutes at
        the typical corner on an earlier machine and 31 to 46 CPU minutes on
-       this one with eight runs sharing it, so CI stops conversions after
-       five minutes.
+       this one with eight runs sharing it, and 27.7 CPU minutes alone on an
+       idle machine, so CI stops conversions after five minutes.
      - README bench table; ``conversion_cpu`` and ``ci_time`` in
        ``signoff/pending``.
    * - 23

@@ -118,7 +118,8 @@ testbench covers each of these around the model (logic_bench in Section 4.2).
 The figures come from the sign-off benches, run by `signoff sim
 signoff/riccap.toml BENCH --corner CORNER --samples 0` on the schematic ring
 pair, or by `signoff run` in CI. A whole conversion takes 31 to 46 CPU
-minutes, so CI stops it after five minutes, and the conversion figures below
+minutes with eight runs on eight cores (27.7 alone on an idle machine at tt),
+so CI stops it after five minutes, and the conversion figures below
 come from whole runs of the same deck outside CI. The logic dump of each of
 those runs was read for its 128 strobes, its count of pd_q at the valley
 edges and the absence of slips. The corners are tt (1.8 V, 27 C), slow (ss,
@@ -295,7 +296,7 @@ gives each with its best figure.
 |---|---|
 | reading_accuracy, function_typical, function_range, test_reading, power, valley_count | met in every whole conversion run, but a whole conversion cannot end within CI's time, so CI stops it and the rows give no figure there |
 | model_agreement | 0.0078, 0.0078 and 0 at tt, slow and fast outside CI, no figure in CI for the same reason |
-| conversion CPU time | 31 to 46 CPU minutes a conversion against 10 planned |
+| conversion CPU time | 31 to 46 CPU minutes a conversion with eight runs on eight cores, 27.7 alone on an idle machine (tt, 4.0 pF), against 10 planned |
 | conversion at ten times tighter tolerances | to be compared at each corner |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
 | transfer curve on the transistors | 9 of 63 points run |
