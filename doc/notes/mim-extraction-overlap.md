@@ -20,3 +20,12 @@ Nothing in the layout hides this term. The reading takes its terms from the
 kit's model of the drawn MIMs, so a conversion simulated on this extraction
 would show the same excess as a gain error of about 4.6 % of the array and
 base terms.
+
+The other kit on this machine, ihp-sg13g2, met the same fault in its Magic
+set-up: the IHP Open PDK issue "Extraction(cmim): double capacitance count
+for top-plate capacitor" reports a duplicate capacitor of the MIM's own
+value on its top plate, and its fix ("Corrects the MiM cap layers for
+parasitic extraction") gives the MIM layer a plane of its own instead of
+counting it as part of the metal under the top plate. sky130A's set-up here
+has no such fix, so the row stays open as a tool item (riccap_extracted_pair
+in signoff/pending) with ring_pair_psrr on the extracted pair standing in.
