@@ -21,11 +21,15 @@ kit's model of the drawn MIMs, so a conversion simulated on this extraction
 would show the same excess as a gain error of about 4.6 % of the array and
 base terms.
 
-The other kit on this machine, ihp-sg13g2, met the same fault in its Magic
-set-up: the IHP Open PDK issue "Extraction(cmim): double capacitance count
-for top-plate capacitor" reports a duplicate capacitor of the MIM's own
-value on its top plate, and its fix ("Corrects the MiM cap layers for
-parasitic extraction") gives the MIM layer a plane of its own instead of
-counting it as part of the metal under the top plate. sky130A's set-up here
-has no such fix, so the row stays open as a tool item (riccap_extracted_pair
-in signoff/pending) with ring_pair_psrr on the extracted pair standing in.
+The other kit on this machine, ihp-sg13g2, met a fault of the same kind in
+its Magic set-up. The IHP Open PDK issue "Extraction(cmim): double
+capacitance count for top-plate capacitor" reports an extra capacitor of
+about the MIM's own value on its top plate, and the fix, "Corrects the MiM
+cap layers for parasitic extraction", says that the MIM layer sat on the
+plane of a metal and so carried that metal's parasitics onto the top
+plate's node; it gives the MIM layer a plane of its own. sky130A's Magic
+technology file here already gives capm its own plane (cap1, between metal3
+and metal4), but its extraction section, as read, has metal4 over metal3 at
+84.03 aF/um2 and no rule that names capm between them, which is the figure
+found above. The row stays open as a tool item (riccap_extracted_pair in
+signoff/pending), with ring_pair_psrr on the extracted pair standing in.
