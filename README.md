@@ -133,7 +133,9 @@ The conversion deck runs the gate netlist of riccap_ctrl in Icarus through
 d_cosim, and OpenSTA takes the logic's power from that run's activity dump.
 It runs at the simulator's default tolerances with every time step held to
 20 ns, because longer steps shorten the ring periods by up to 15 %
-(doc/notes/ring-period-step-size.md). The run stops when ready rises. CI
+(doc/notes/ring-period-step-size.md). Ten times tighter tolerances gave the
+same code and count at tt and slow and one count less at fast
+(doc/notes/conversion-tolerance-check.md). The run stops when ready rises. CI
 stops each conversion and agreement run after five minutes, because they
 cannot end within CI's time, and gives the out-of-span cases 75 minutes.
 

@@ -297,7 +297,7 @@ gives each with its best figure.
 | reading_accuracy, function_typical, function_range, test_reading, power, valley_count | met in every whole conversion run, but a whole conversion cannot end within CI's time, so CI stops it and the rows give no figure there |
 | model_agreement | 0.0078, 0.0078 and 0 at tt, slow and fast outside CI, no figure in CI for the same reason |
 | conversion CPU time | 31 to 46 CPU minutes a conversion with eight runs on eight cores, 27.7 alone on an idle machine (tt, 4.0 pF), against 10 planned |
-| conversion at ten times tighter tolerances | to be compared at each corner |
+| conversion at ten times tighter tolerances | same code and count at tt and slow; at fast one count lower (80 against 81, code 18 both), so the deck's defaults move a reading by up to one count (doc/notes/conversion-tolerance-check.md) |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
 | transfer curve on the transistors | 9 of 63 points run |
 | sndr_stretch | not met, 38.6 to 40.5 dB against 42 dB |
