@@ -207,9 +207,11 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        tried and not kept. A conversion still takes 48 to 75 CPU minutes at
        the typical corner on an earlier machine and 31 to 46 CPU minutes on
        this one with eight runs sharing it, and 27.7 CPU minutes alone on an
-       idle machine, so CI stops conversions after five minutes.
-     - README bench table; ``conversion_cpu`` and ``ci_time`` in
-       ``signoff/pending``.
+       idle machine, so CI stops conversions after five minutes. Ten times
+       tighter tolerances give the same code and count at tt and slow and
+       one count less at fast.
+     - README bench table; ``conversion_cpu``, ``conversion_tolerance`` and
+       ``ci_time`` in ``signoff/pending``; doc/notes/conversion-tolerance-check.md.
    * - 23
      - With a whole-period detector one lost or extra peak shifts the count
        by tens, or reads as range.
