@@ -218,14 +218,16 @@ sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor each end with range at
 the right end or with fault. The ring pair is drawn, DRC-clean and matched,
 and meets its supply row on the extraction. The real-number model takes its
 parameters from the ring pair at each corner and meets the SNDR row. With
-its jitter off it gives the transistors' code and count, or one count more,
-at eight of the nine transfer points run, and three counts more at 6.5 pF at
-tt (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
+its jitter off it gives the transistors' code at all fifteen transfer points
+run and their flag at the three that set range; of the twelve readings, five
+have the same count, four are one count apart, and three, at the span's
+ends (6.5 pF at tt and slow, 1.5 pF at fast), three counts apart
+(doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
 no violation and positive slack at the slow and fast corners.
 
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
-cores and 27.7 alone on an idle machine, against the 10 minutes planned, because half the time points sit at
-the 20 ns step ceiling, the other half follow ring edges, and the phase
+cores and 27.7 alone on an idle machine, against the 10 minutes planned,
+because half the time points sit at the 20 ns step ceiling, the other half follow ring edges, and the phase
 detector holds most of the transistors. CI therefore stops each conversion
 after five minutes, so the conversion rows and the agreement row give no
 figure in CI and stand in `signoff/pending` with the figures above. The

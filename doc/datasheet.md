@@ -205,8 +205,11 @@ The full 1.5 to 6.5 pF range therefore holds at typical MIM, and 1.68 to
 5.91 pF holds at every corner. A count of 0 or 128 sets range, so a sensor
 within one count (Cstep / 128, 2.3 fF at typical) of either end is flagged:
 1.5 pF at tt ends with range and count 0 (conversion, tt, 1.5 pF,
-schematic), while 6.5 pF reads -2.5 fF (code 30, count 84). A range switch for larger sensors is not part
-of this IP.
+schematic), while 6.5 pF reads -2.5 fF (code 30, count 84). Outside the
+span of their corners, 1.5 pF at slow ends with range and count 0 and 6.5 pF
+at fast with range and count 128; 6.5 pF at slow reads -2.7 fF and 1.5 pF at
+fast +0.1 fF (conversion, schematic, doc/transfer_curve.md). A range switch
+for larger sensors is not part of this IP.
 
 ## 6 TEST mode and gain trim
 
@@ -269,10 +272,12 @@ wrote.
 | jitter_white_ppm | 77.12 | 79.92 | 80.43 |
 | jitter_flicker_ppm | 16.38 | 20.63 | 13.71 |
 
-With its jitter off, the model gives the transistors' code and count at five
-of the nine transistor points of the transfer curve (1.5 pF at tt with range
-in both) and at the agreement bench's inputs within one count, one count more
-at three points, and three counts more at 6.5 pF at tt
+With its jitter off, the model gives the transistors' code at all fifteen
+transistor points of the transfer curve, and their flag at the three that
+set range (1.5 pF at tt and slow, 6.5 pF at fast). Of the twelve readings,
+five have the transistors' count, four are one count apart, and three, at
+the span's ends (6.5 pF at tt and slow, 1.5 pF at fast), three counts more;
+at the agreement bench's inputs it is within one count
 (doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
 within 5.7 fF of the sensor at tt, 6.9 fF at slow and 6.7 fF at fast.
 
@@ -299,5 +304,5 @@ gives each with its best figure.
 | conversion CPU time | 31 to 46 CPU minutes a conversion with eight runs on eight cores, 27.7 alone on an idle machine (tt, 4.0 pF), against 10 planned |
 | conversion at ten times tighter tolerances | same code and count at tt and slow; at fast one count lower (80 against 81, code 18 both), so the deck's defaults move a reading by up to one count (doc/notes/conversion-tolerance-check.md) |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
-| transfer curve on the transistors | 9 of 63 points run |
+| transfer curve on the transistors | 15 of 63 points run (1.5, 2.0, 4.0, 5.0 and 6.5 pF at each corner) |
 | sndr_stretch | not met, 38.6 to 40.5 dB against 42 dB |

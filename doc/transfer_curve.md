@@ -12,7 +12,7 @@ The table gives the error in fF of each point, or the flag that the conversion s
 
 | Sensor (pF) | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---:|---:|---:|---:|---:|---:|---:|
-| 1.50 | range | range | range | not run | +6.3 | not run |
+| 1.50 | range | range | range | range | +6.3 | +0.1 |
 | 1.75 | -1.1 | not run | -2.3 | not run | +4.3 | not run |
 | 2.00 | +2.7 | +0.3 | -1.1 | -1.1 | +2.4 | +0.3 |
 | 2.25 | +0.1 | not run | -2.6 | not run | +2.5 | not run |
@@ -22,7 +22,7 @@ The table gives the error in fF of each point, or the flag that the conversion s
 | 3.25 | +0.1 | not run | -2.0 | not run | -1.1 | not run |
 | 3.50 | -0.2 | not run | -0.8 | not run | -3.1 | not run |
 | 3.75 | +1.2 | not run | +0.4 | not run | -0.8 | not run |
-| 4.00 | -1.3 | -1.3 | +0.8 | not run | -0.7 | not run |
+| 4.00 | -1.3 | -1.3 | +0.8 | +0.8 | -0.7 | +1.4 |
 | 4.25 | +0.1 | not run | +2.1 | not run | -2.6 | not run |
 | 4.50 | +2.2 | not run | +0.6 | not run | -0.5 | not run |
 | 4.75 | +1.2 | not run | +1.0 | not run | -2.5 | not run |
@@ -32,15 +32,15 @@ The table gives the error in fF of each point, or the flag that the conversion s
 | 5.75 | +1.9 | not run | +5.1 | not run | +4.2 | not run |
 | 6.00 | +3.3 | not run | +5.5 | not run | range | not run |
 | 6.25 | +3.1 | not run | +4.0 | not run | range | not run |
-| 6.50 | +4.5 | -2.5 | +5.3 | not run | range | not run |
+| 6.50 | +4.5 | -2.5 | +5.3 | -2.7 | range | range |
 
 ## 3 Transistor points not run
 
 A transistor point is read only from a run that ended with the figures of benches/reading.py. The points below have no such run.
 
 - tt: 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF.
-- slow: 1.5 pF, 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF, 6.5 pF (running).
-- fast: 1.5 pF, 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF, 6.5 pF.
+- slow: 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF.
+- fast: 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF.
 
 ## 4 Residue sweep
 
@@ -59,15 +59,21 @@ The model's parameters come from the model bench (last commit e7fb756 (Model ste
 
 | Source | Corner | Run folder | Netlist | Tree |
 |---|---|---|---|---|
-| model | tt | build/transfer/model_tt | ring_pair schematic | commit 0415fdf |
-| model | slow | build/transfer/model_slow | ring_pair schematic | commit 0415fdf |
-| model | fast | build/transfer/model_fast | ring_pair schematic | commit 0415fdf |
-| transistors | tt | build/transfer/tt_1.5p | ring_pair schematic | commit 0415fdf |
-| transistors | tt | build/transfer/tt_2p | ring_pair schematic | commit 0415fdf |
-| transistors | tt | build/transfer/tt_4p (a link to build/try/main/conv_tt_4p) | ring_pair schematic | commit 0415fdf |
-| transistors | tt | build/transfer/tt_5p | ring_pair schematic | commit 0415fdf |
-| transistors | tt | build/transfer/tt_6.5p | ring_pair schematic | commit 0415fdf |
-| transistors | slow | build/transfer/slow_2p | ring_pair schematic | commit 0415fdf |
-| transistors | slow | build/transfer/slow_5p | ring_pair schematic | commit 0415fdf |
-| transistors | fast | build/transfer/fast_2p | ring_pair schematic | commit 0415fdf |
-| transistors | fast | build/transfer/fast_5p | ring_pair schematic | commit 0415fdf |
+| model | tt | build/transfer/model_tt | ring_pair schematic | commit beb9bf7 |
+| model | slow | build/transfer/model_slow | ring_pair schematic | commit beb9bf7 |
+| model | fast | build/transfer/model_fast | ring_pair schematic | commit beb9bf7 |
+| transistors | tt | build/transfer/tt_1.5p | ring_pair schematic | commit beb9bf7 |
+| transistors | tt | build/transfer/tt_2p | ring_pair schematic | commit beb9bf7 |
+| transistors | tt | build/transfer/tt_4p (a link to build/conversion) | ring_pair schematic | commit beb9bf7 |
+| transistors | tt | build/transfer/tt_5p | ring_pair schematic | commit beb9bf7 |
+| transistors | tt | build/transfer/tt_6.5p | ring_pair schematic | commit beb9bf7 |
+| transistors | slow | build/transfer/slow_1.5p | ring_pair schematic | commit beb9bf7 |
+| transistors | slow | build/transfer/slow_2p | ring_pair schematic | commit beb9bf7 |
+| transistors | slow | build/transfer/slow_4p | ring_pair schematic | commit beb9bf7 |
+| transistors | slow | build/transfer/slow_5p | ring_pair schematic | commit beb9bf7 |
+| transistors | slow | build/transfer/slow_6.5p | ring_pair schematic | commit beb9bf7 |
+| transistors | fast | build/transfer/fast_1.5p | ring_pair schematic | commit beb9bf7 |
+| transistors | fast | build/transfer/fast_2p | ring_pair schematic | commit beb9bf7 |
+| transistors | fast | build/transfer/fast_4p | ring_pair schematic | commit beb9bf7 |
+| transistors | fast | build/transfer/fast_5p | ring_pair schematic | commit beb9bf7 |
+| transistors | fast | build/transfer/fast_6.5p | ring_pair schematic | commit beb9bf7 |
