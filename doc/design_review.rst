@@ -116,8 +116,8 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - medium
      - PSRR at every corner plus the 30-sample run at typical, a separate
        agreement bench, faults aimed at short benches, rows longest first.
-     - CI's own time, printed by ``.ci/run`` (29 minutes on 8 cores with the
-       out-of-span cases in their own configuration).
+     - CI's own time, printed by ``.ci/run`` (28 minutes on 8 cores in a
+       clean clone, with the out-of-span cases in their own configuration).
    * - 12
      - The delta-sigma detector sampled the reference's output level, which is
        high for 10 to 14 % of a period. At the slow corner the loop's lead
@@ -211,8 +211,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        idle machine, so CI stops conversions after five minutes. Ten times
        tighter tolerances give the same code and count at tt and slow and
        one count less at fast.
-     - README bench table; ``conversion_cpu``, ``conversion_tolerance`` and
-       ``ci_time`` in ``signoff/pending``; doc/notes/conversion-tolerance-check.md.
+     - README bench table; ``conversion_cpu`` and ``conversion_tolerance`` in
+       ``signoff/pending``; doc/notes/conversion-tolerance-check.md; CI took
+       28 minutes on 8 cores in a clean clone.
    * - 23
      - With a whole-period detector one lost or extra peak shifts the count
        by tens, or reads as range.
