@@ -43,7 +43,7 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - The every-corner function row converts 5.8 pF. The span at each MIM
        corner is stated in the datasheet. Range switching comes later.
      - conversion bench, ``function_range``; ``make transfer-curve``
-       (doc/transfer_curve.md), whose transistor points are 15 of 63 so far
+       (doc/transfer_curve.md), whose transistor points are 31 of 63 so far
        (*open*); on the transistors 6.5 pF at fast ends with range and
        count 128.
    * - 3

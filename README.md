@@ -219,11 +219,11 @@ sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor each end with range at
 the right end or with fault. The ring pair is drawn, DRC-clean and matched,
 and meets its supply row on the extraction. The real-number model takes its
 parameters from the ring pair at each corner and meets the SNDR row. With
-its jitter off it gives the transistors' code at all fifteen transfer points
-run and their flag at the three that set range; of the twelve readings, five
-have the same count, four are one count apart, and three, at the span's
-ends (6.5 pF at tt and slow, 1.5 pF at fast), three counts apart
-(doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
+its jitter off it gives the transistors' flag at all 31 transfer points run
+and their code at 30 (at 3.5 pF at tt it takes code 12 where they take 11,
+and the readings differ by 0.7 fF); of the other 27 readings, 10 have the
+same count, 11 are one count apart and 6 two or three counts, the largest
+near the span's ends (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
 no violation and positive slack at the slow and fast corners.
 
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight

@@ -16,21 +16,21 @@ The table gives the error in fF of each point, or the flag that the conversion s
 | 1.75 | -1.1 | not run | -2.3 | not run | +4.3 | not run |
 | 2.00 | +2.7 | +0.3 | -1.1 | -1.1 | +2.4 | +0.3 |
 | 2.25 | +0.1 | not run | -2.6 | not run | +2.5 | not run |
-| 2.50 | -0.9 | not run | -1.4 | not run | +0.7 | not run |
+| 2.50 | -0.9 | -0.9 | -1.4 | -1.4 | +0.7 | +2.7 |
 | 2.75 | -1.1 | not run | -0.9 | not run | -1.3 | not run |
-| 3.00 | +2.7 | not run | -2.4 | not run | +0.8 | not run |
+| 3.00 | +2.7 | +0.3 | -2.4 | +0.3 | +0.8 | +0.8 |
 | 3.25 | +0.1 | not run | -2.0 | not run | -1.1 | not run |
-| 3.50 | -0.2 | not run | -0.8 | not run | -3.1 | not run |
+| 3.50 | -0.2 | -0.9 | -0.8 | +1.9 | -3.1 | -3.1 |
 | 3.75 | +1.2 | not run | +0.4 | not run | -0.8 | not run |
 | 4.00 | -1.3 | -1.3 | +0.8 | +0.8 | -0.7 | +1.4 |
 | 4.25 | +0.1 | not run | +2.1 | not run | -2.6 | not run |
-| 4.50 | +2.2 | not run | +0.6 | not run | -0.5 | not run |
+| 4.50 | +2.2 | -0.2 | +0.6 | not run | -0.5 | -2.5 |
 | 4.75 | +1.2 | not run | +1.0 | not run | -2.5 | not run |
 | 5.00 | +1.0 | -1.4 | +2.2 | +2.2 | +1.9 | +1.9 |
 | 5.25 | +2.4 | not run | -0.0 | not run | +2.0 | not run |
-| 5.50 | +2.2 | not run | +1.2 | not run | +4.1 | not run |
+| 5.50 | +2.2 | -0.2 | +1.2 | +1.2 | +4.1 | -2.0 |
 | 5.75 | +1.9 | not run | +5.1 | not run | +4.2 | not run |
-| 6.00 | +3.3 | not run | +5.5 | not run | range | not run |
+| 6.00 | +3.3 | -1.4 | +5.5 | +0.2 | range | not run |
 | 6.25 | +3.1 | not run | +4.0 | not run | range | not run |
 | 6.50 | +4.5 | -2.5 | +5.3 | -2.7 | range | range |
 
@@ -38,9 +38,9 @@ The table gives the error in fF of each point, or the flag that the conversion s
 
 A transistor point is read only from a run that ended with the figures of benches/reading.py. The points below have no such run.
 
-- tt: 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF.
-- slow: 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF.
-- fast: 1.75 pF, 2.25 pF, 2.5 pF, 2.75 pF, 3 pF, 3.25 pF, 3.5 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.5 pF, 5.75 pF, 6 pF, 6.25 pF.
+- tt: 1.75 pF, 2.25 pF, 2.75 pF, 3.25 pF, 3.75 pF, 4.25 pF, 4.75 pF, 5.25 pF, 5.75 pF, 6.25 pF.
+- slow: 1.75 pF, 2.25 pF, 2.75 pF, 3.25 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.75 pF, 6.25 pF.
+- fast: 1.75 pF, 2.25 pF, 2.75 pF, 3.25 pF, 3.75 pF, 4.25 pF, 4.75 pF, 5.25 pF, 5.75 pF, 6 pF, 6.25 pF.
 
 ## 4 Residue sweep
 
@@ -59,21 +59,37 @@ The model's parameters come from the model bench (last commit e7fb756 (Model ste
 
 | Source | Corner | Run folder | Netlist | Tree |
 |---|---|---|---|---|
-| model | tt | build/transfer/model_tt | ring_pair schematic | commit beb9bf7 |
-| model | slow | build/transfer/model_slow | ring_pair schematic | commit beb9bf7 |
-| model | fast | build/transfer/model_fast | ring_pair schematic | commit beb9bf7 |
-| transistors | tt | build/transfer/tt_1.5p | ring_pair schematic | commit beb9bf7 |
-| transistors | tt | build/transfer/tt_2p | ring_pair schematic | commit beb9bf7 |
-| transistors | tt | build/transfer/tt_4p (a link to build/conversion) | ring_pair schematic | commit beb9bf7 |
-| transistors | tt | build/transfer/tt_5p | ring_pair schematic | commit beb9bf7 |
-| transistors | tt | build/transfer/tt_6.5p | ring_pair schematic | commit beb9bf7 |
-| transistors | slow | build/transfer/slow_1.5p | ring_pair schematic | commit beb9bf7 |
-| transistors | slow | build/transfer/slow_2p | ring_pair schematic | commit beb9bf7 |
-| transistors | slow | build/transfer/slow_4p | ring_pair schematic | commit beb9bf7 |
-| transistors | slow | build/transfer/slow_5p | ring_pair schematic | commit beb9bf7 |
-| transistors | slow | build/transfer/slow_6.5p | ring_pair schematic | commit beb9bf7 |
-| transistors | fast | build/transfer/fast_1.5p | ring_pair schematic | commit beb9bf7 |
-| transistors | fast | build/transfer/fast_2p | ring_pair schematic | commit beb9bf7 |
-| transistors | fast | build/transfer/fast_4p | ring_pair schematic | commit beb9bf7 |
-| transistors | fast | build/transfer/fast_5p | ring_pair schematic | commit beb9bf7 |
-| transistors | fast | build/transfer/fast_6.5p | ring_pair schematic | commit beb9bf7 |
+| model | tt | build/transfer/model_tt | ring_pair schematic | commit e661e9b |
+| model | slow | build/transfer/model_slow | ring_pair schematic | commit e661e9b |
+| model | fast | build/transfer/model_fast | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_1.5p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_2p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_2.5p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_3p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_3.5p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_4p (a link to build/conversion) | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_4.5p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_5p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_5.5p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_6p | ring_pair schematic | commit e661e9b |
+| transistors | tt | build/transfer/tt_6.5p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_1.5p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_2p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_2.5p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_3p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_3.5p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_4p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_5p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_5.5p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_6p | ring_pair schematic | commit e661e9b |
+| transistors | slow | build/transfer/slow_6.5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_1.5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_2p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_2.5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_3p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_3.5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_4p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_4.5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_5.5p | ring_pair schematic | commit e661e9b |
+| transistors | fast | build/transfer/fast_6.5p | ring_pair schematic | commit e661e9b |
