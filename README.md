@@ -223,13 +223,13 @@ its jitter off it gives the transistors' flag at all 31 transfer points run
 and their code at 30 (at 3.5 pF at tt it takes code 12 where they take 11,
 and the readings differ by 0.7 fF); of the other 27 readings, 10 have the
 same count, 11 are one count apart and 6 two or three counts, the largest
-near the span's ends (doc/transfer_curve.md). riccap_ctrl is routed by the stock flow with
-no violation and positive slack at the slow and fast corners.
+near the span's ends (doc/transfer_curve.md). riccap_ctrl is routed by the
+stock flow with no violation and positive slack at the slow and fast corners.
 
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
 cores and 27.7 alone on an idle machine, against the 10 minutes planned,
-because half the time points sit at the 20 ns step ceiling, the other half follow ring edges, and the phase
-detector holds most of the transistors. CI therefore stops each conversion
+because half the time points sit at the 20 ns step ceiling, the other half
+follow ring edges, and the phase detector holds most of the transistors. CI therefore stops each conversion
 after five minutes, so the conversion rows and the agreement row give no
 figure in CI and stand in `signoff/pending` with the figures above. The
 extraction's MIM excess keeps the models configuration on the schematic pair.

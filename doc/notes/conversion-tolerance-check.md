@@ -19,15 +19,15 @@ after a sensor peak edge, or after en fell between SAR trials.
 | fast | 16 24 20 18 19 18 | 18, 81, +1.38 fF | 18, 80, -0.67 fF | 9 |
 
 No slip came in any delta-sigma pass, and each pass gave 128 strobes.
-The tight runs took about 86 CPU minutes each with eight runs on the eight
-cores, 2.5 times the default runs beside them.
+The tight runs took about 86 minutes each, each on a fully used core with
+eight runs on the eight cores, 2.5 times the default runs beside them.
 
 The tight runs take the same SAR codes at every corner, and the same count
 at tt and slow. At fast the count differs by one (80 against 81, one count
 being 2.05 fF there). In each pair the bit sequences part after some
 strobes and then run with the same density at tt and slow: the tolerances
-move the ring periods by a few parts in 10^5, which moves where the
-first-order loop's decisions fall without moving their sum. The ring pair
+move the ring periods slightly, which moves where the first-order loop's
+decisions fall without moving their sum. The ring pair
 study (ring-period-step-size.md) put the default options' error in the
 period ratio at 0.02 %, about 0.4 of a count at 4.0 pF, so a count near a
 decision boundary can move by one, as it did at fast.

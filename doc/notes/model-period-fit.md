@@ -25,7 +25,9 @@ With jitter off, the model now gives the transistors' code and count at six
 of nine whole-conversion points (tt 4.0 and 4.05 pF, slow 2.0 and 5.0 pF,
 fast 5.0 pF among them) and one count more at tt 2.0 pF, tt 5.0 pF and
 fast 2.0 pF. Its residue sweep in 10 fF steps stays within 5.7 fF at tt,
-6.9 fF at slow and 6.7 fF at fast (doc/transfer_curve.md). Later runs brought the transistor points to 31: the model takes the same
+6.9 fF at slow and 6.7 fF at fast (doc/transfer_curve.md).
+
+Later runs brought the transistor points to 31: the model takes the same
 flag at each and the same code at 30 (at 3.5 pF at tt code 12 against 11,
 readings 0.7 fF apart), and of the other 27 readings it is within one count
 at 21 and two or three counts high at 6, among them 6.5 pF at tt (87
