@@ -229,8 +229,8 @@ stock flow with no violation and positive slack at the slow and fast corners.
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
 cores and 27.7 alone on an idle machine, against the 10 minutes planned,
 because half the time points sit at the 20 ns step ceiling, the other half
-follow ring edges, and the phase detector holds most of the transistors. CI therefore stops each conversion
-after five minutes, so the conversion rows and the agreement row give no
+follow ring edges, and the phase detector holds most of the transistors. CI
+therefore stops each conversion after five minutes, so the conversion rows and the agreement row give no
 figure in CI and stand in `signoff/pending` with the figures above. The
 extraction's MIM excess keeps the models configuration on the schematic pair.
 Of the transfer curve's 63 transistor points 9 have been run. Every open row,
