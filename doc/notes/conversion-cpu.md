@@ -47,6 +47,80 @@ A 30 ns ceiling would save about a quarter of the points in the delta-sigma
 pass, where half the points follow ring edges, and none of these options
 comes near the fivefold saving needed.
 
+4. Where the time goes, measured in probes. Each probe is a copy of the
+   conversion deck's circuit at the typical corner with the logic replaced
+   by sources (en high after 1 us, the delta-sigma pass, code 15, 4.0 pF),
+   run for 150 us with `rusage all` after the transient.
+
+| Probe, 150 us                                  | Accepted | Rejected | Iterations | CPU   |
+|------------------------------------------------|----------|----------|------------|-------|
+| core, deck's options                           | 9551     | 1046     | 45764      | 70 s  |
+| core, rings stopped (en low)                   | 7505     | 0        | 15008      | 27 s  |
+| ring pair alone, step off                      | 8123     | 347      | 29747      | 12 s  |
+| core with one XSPICE instance beside it        | 14272    | 3238     | 59595      | 87 s  |
+| the same, 30 ns ceiling                        | 11606    | 3095     | 54645      | 79 s  |
+| the same, 40 ns ceiling                        | 10335    | 3071     | 51455      | 74 s  |
+| core, `method=trap`                            | 8129     | 358      | 33152      | 53 s  |
+| core, `method=trap bypass=1`                   | 8169     | 366      | 34392      | 41 s  |
+
+   The point and iteration counts are exact; the CPU times were taken with
+   one to eight other simulations on the cores and compare only roughly.
+
+   - The phase detector and the logic buffers carry about five sixths of the
+     cost of a point: the ring pair alone costs a sixth of the core over the
+     same time. Every point evaluates every device, and a point at the 20 ns
+     ceiling with nothing switching still takes two iterations, 0.18 CPU
+     seconds per simulated microsecond.
+   - Any XSPICE code model in the deck, even a lone d_pullup or an analog
+     gain block with nothing connected to the core, raises the accepted
+     points by a half and triples the rejected ones (the first 30 us: 1741
+     against 2308 accepted, 117 against 368 rejected). The adc_bridge delays,
+     `minbreak`, `convstep` and `convabsstep` change nothing. The conversion
+     bench needs the bridges and d_cosim, so it always runs in this mode;
+     that is why its delta-sigma pass takes 101 points a microsecond where
+     the probe without them takes 65.
+   - The same mode follows the rings' turn-arounds more closely. The ring pair
+     near balance (3.919 pF against code 15, step off, eight periods after
+     the third peak), against the same run at reltol=1e-5 and a 10 ns
+     ceiling (ratio 1.003462 without and 1.003467 with an XSPICE instance):
+
+| Ceiling | Gear       | Gear with an XSPICE instance | Trapezoidal |
+|---------|------------|------------------------------|-------------|
+| 20 ns   | -0.059 %   | -0.018 %                     | -0.167 %    |
+| 40 ns   | +0.013 %   | +0.003 %                     | -0.105 %    |
+| 60 ns   | -0.180 %   | +0.101 %                     | -0.086 %    |
+| 100 ns  | +0.023 %   | +0.248 %                     |             |
+| 200 ns  |            | +0.537 %                     |             |
+
+     One eight-period figure scatters by a few hundredths of a per cent, so
+     40 ns in the bench's mode is as close as 20 ns, and 60 ns is not. The
+     trapezoidal rule saves a quarter to a half of the time but moves the
+     ratio by 0.1 to 0.17 %, four to seven fF at 4.0 pF, so it is not used.
+     `chgtol` of 1e-15 to 1e-17 with ceilings of 40 to 100 ns moved the
+     unbalanced ratio by 0.1 to 1 % and saved nothing.
+   - Weak keepers of one long device a side in place of the clocked pairs
+     (52 transistors fewer) left the points as they were (14556 against
+     14272 accepted). The unphysical spikes on the inner nodes of long
+     stacks (long-stack-node-spikes.md) are not what cuts the steps either:
+     10 fF on each such node kept them within the junction clamps and left
+     14384 accepted points.
+
+   - Taking the third-peak counters, the decision, fire and slip flops out
+     of the detector (8 of its 13 flops with their gates, about 230
+     transistors; the delta-sigma probe does not use them) left the points
+     as they were (14247 accepted, 58679 iterations) and cut the CPU time by
+     36 % (56 against 87 s, both runs at once on the same load).
+
+   So the 40 ns ceiling would save about 15 %, and device count in the
+   detector is the lever that remains: the cost of a point follows the
+   device count, and the core without the detector would convert in
+   roughly a sixth of the time. With eight runs on the eight
+   cores each runs 2.4 times slower than alone, so the sixteen transistor
+   conversions of the models configuration (the conversion rows and the
+   agreement bench) take at least 16 x 27.7 / 3.3, about 135 minutes of
+   wall time as the circuit stands, and about 60 minutes at twice the
+   present speed.
+
 ## On an idle machine
 
 The typical 4.0 pF conversion run alone on the machine (`make`, under
@@ -61,5 +135,8 @@ the 10 minutes planned, and the load alone does not explain the miss.
 The deck keeps KLU, the default tolerances and the 20 ns ceiling. The
 conversion rows cannot end within CI's time, so CI stops each conversion
 early and the rows stand in signoff/pending with figures from whole runs
-outside CI. A shorter run needs fewer devices in the phase detector or a
-faster ring pair model, which is the next step on this item.
+outside CI. A run short enough for CI needs a detector with far fewer
+devices than its 466 transistors (thirteen static flops of 26 transistors
+and their phase generators), or part of its counting moved into the logic,
+which changes the plan and needs its own review; the 40 ns ceiling goes
+with either, checked by whole conversions against the tight-tolerance runs.
