@@ -314,8 +314,9 @@ The two cases below were found while the ring pair was drawn and extracted.
      - medium
      - The trigger's devices come first in their rows and its nodes rise
        beside them, so trip carries 12 fF and the period is 15 % over.
-     - balance bench on the extracted pair, ``ring_pair_psrr``; the slow
-       corner's period budget at 6.5 pF on the extracted pair is *open*.
+     - balance bench on the extracted pair, ``ring_pair_psrr``; at the slow
+       corner and 6.5 pF the extracted sensor period is 49.9 us against the
+       55 us budget (doc/notes/trigger-node-wiring.md).
    * - L2
      - The extraction adds about 7.4 fF between the plates of every 8.8 um
        MIM unit, 4.6 % of its value, so the extracted pair balances 3 % off
