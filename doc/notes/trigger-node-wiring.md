@@ -23,15 +23,14 @@ on the extracted pair.
 
 Checked since at the slow corner (ss, 1.6 V, 0 C), 6.5 pF, code 25, step
 off: one 400 us transient of the balance deck's circuit, as signoff's pex
-wrote it for signoff/ring_pair.toml, against the same deck on the
-schematic pair. The sensor ring's period, over the three cycles after its
-first peak, is 49.9 us extracted against 44.3 us schematic (+12.6 %), and
-its third peak comes 159.5 us after en. That leaves the plan's budget of
-55 us a period, the SAR step's time-out of 9 clk periods (275 us) and the
-delta-sigma pass's 266 (136 periods take 6.8 ms of its 8.1 ms). Added to
-the 1.14 ms SAR pass of the schematic conversion at that point, with a clk
-period more per SAR step for the longer periods, the conversion would end
-about 8.3 ms after start, inside the 10 ms frame; no whole conversion was
-run on the extracted pair. The reference period
-grows more (42.9 to 49.9 us), since the extraction also counts each MIM
-unit 4.6 % high (mim-extraction-overlap.md).
+wrote it for signoff/ring_pair.toml, against the same deck on the schematic
+pair. The sensor ring's period, over the three cycles after its first peak,
+is 49.9 us extracted against 44.3 us schematic (+12.6 %), and its third peak
+comes 159.5 us after en. That leaves the plan's budget of 55 us a period,
+the SAR step's time-out of 9 clk periods (275 us) and the delta-sigma pass's
+266 (136 periods take 6.8 ms of its 8.1 ms). Added to the 1.14 ms SAR pass
+of the schematic conversion at that point, with a clk period more per SAR
+step for the longer periods, the conversion would end about 8.3 ms after
+start, inside the 10 ms frame; no whole conversion was run on the extracted
+pair. The reference period grows more (42.9 to 49.9 us), since the
+extraction also counts each MIM unit 4.6 % high (mim-extraction-overlap.md).
