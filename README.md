@@ -201,6 +201,10 @@ signoff/ring_pair.toml`.
 
 The extracted rings run about 15 % slower than the schematic's, from the
 wiring on the load, stage and trigger nodes (doc/notes/trigger-node-wiring.md).
+At the slow corner and 6.5 pF the extracted sensor ring's period is 49.9 us
+(44.3 us on the schematic), inside the plan's 55 us and the SAR and
+delta-sigma time-outs (one transient of the balance deck's circuit on each,
+step off; no whole conversion was run on the extracted pair).
 The extraction also adds about 7.4 fF between the plates of every 8.8 um
 unit, 4.6 % of its value (doc/notes/mim-extraction-overlap.md), so the
 extracted pair balances at 96.4 to 96.9 % instead of 99.9 %. The models
@@ -227,11 +231,14 @@ near the span's ends (doc/transfer_curve.md). riccap_ctrl is routed by the
 stock flow with no violation and positive slack at the slow and fast corners.
 
 A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
-cores and 27.7 alone on an idle machine, against the 10 minutes planned,
-because half the time points sit at the 20 ns step ceiling, the other half
-follow ring edges, and the phase detector holds most of the transistors. CI
-therefore stops each conversion after five minutes, so the conversion rows and the agreement row give no
-figure in CI and stand in `signoff/pending` with the figures above. The
+cores and 27.7 alone on an idle machine, against the 10 minutes planned.
+Probes of the delta-sigma pass put about five sixths of the cost of a time
+point in the phase detector and the logic buffers, and the bridges to the
+logic add half the time points; a 40 ns step ceiling would save 15 %, and
+the trapezoidal rule moves the balance too far (doc/notes/conversion-cpu.md).
+CI therefore stops each conversion after five minutes, so the conversion
+rows and the agreement row give no figure in CI and stand in
+`signoff/pending` with the figures above. The
 extraction's MIM excess keeps the models configuration on the schematic pair.
 Of the transfer curve's 63 transistor points 9 have been run. Every open row,
 part and fault stands in `signoff/pending`, which CI prints.
