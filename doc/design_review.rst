@@ -43,9 +43,8 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - The every-corner function row converts 5.8 pF. The span at each MIM
        corner is stated in the datasheet. Range switching comes later.
      - conversion bench, ``function_range``; ``make transfer-curve``
-       (doc/transfer_curve.md), whose transistor points are 31 of 63 so far
-       (*open*); on the transistors 6.5 pF at fast ends with range and
-       count 128.
+       (doc/transfer_curve.md), all 63 transistor points run; on the
+       transistors 6.0 to 6.5 pF at fast end with range and count 128.
    * - 3
      - Each on-bit adds its switch junction and plate wiring to the reference
        node only, up to 126 fF at code 21.

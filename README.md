@@ -223,10 +223,10 @@ sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor each end with range at
 the right end or with fault. The ring pair is drawn, DRC-clean and matched,
 and meets its supply row on the extraction. The real-number model takes its
 parameters from the ring pair at each corner and meets the SNDR row. With
-its jitter off it gives the transistors' flag at all 31 transfer points run
-and their code at 30 (at 3.5 pF at tt it takes code 12 where they take 11,
-and the readings differ by 0.7 fF); of the other 27 readings, 10 have the
-same count, 11 are one count apart and 6 two or three counts, the largest
+its jitter off it gives the transistors' flag at all 63 transfer points, 1.5
+to 6.5 pF in 0.25 pF steps at each corner, each transistor reading within
+4.5 fF; of the 57 readings, 20 are within half a count of the transistors',
+24 one count apart, 7 two, 6 three and one four (fast, 5.75 pF), the largest
 near the span's ends (doc/transfer_curve.md). riccap_ctrl is routed by the
 stock flow with no violation and positive slack at the slow and fast corners.
 
@@ -240,5 +240,5 @@ CI therefore stops each conversion after five minutes, so the conversion
 rows and the agreement row give no figure in CI and stand in
 `signoff/pending` with the figures above. The
 extraction's MIM excess keeps the models configuration on the schematic pair.
-Of the transfer curve's 63 transistor points 9 have been run. Every open row,
+All 63 transistor points of the transfer curve have been run. Every open row,
 part and fault stands in `signoff/pending`, which CI prints.

@@ -272,13 +272,12 @@ wrote.
 | jitter_white_ppm | 77.12 | 79.92 | 80.43 |
 | jitter_flicker_ppm | 16.38 | 20.63 | 13.71 |
 
-With its jitter off, the model gives the transistors' flag at all 31
+With its jitter off, the model gives the transistors' flag at all 63
 transistor points of the transfer curve (range at 1.5 pF at tt and slow and
-6.5 pF at fast) and their code at 30; at 3.5 pF at tt it takes code 12
-where they take 11, and the readings differ by 0.7 fF. Of the other 27
-readings, 10 have the transistors' count, 11 are one count apart, and 6 are
-two or three counts high (6.0 and 6.5 pF at tt and slow, 1.5 and 5.5 pF at
-fast); at the agreement bench's inputs it is within one count
+6.0 to 6.5 pF at fast). Of the 57 readings, 20 are within half a count of
+the transistors', 24 one count apart, 7 two, 6 three and one four counts
+apart (fast, 5.75 pF: +4.2 against -4.0 fF), the model mostly high near the
+span's ends; at the agreement bench's inputs it is within one count
 (doc/transfer_curve.md). Over 1.5 to 6.5 pF in 10 fF steps its reading stays
 within 5.7 fF of the sensor at tt, 6.9 fF at slow and 6.7 fF at fast.
 
@@ -305,5 +304,4 @@ gives each with its best figure.
 | conversion CPU time | 31 to 46 CPU minutes a conversion with eight runs on eight cores, 27.7 alone on an idle machine (tt, 4.0 pF), against 10 planned |
 | conversion at ten times tighter tolerances | same code and count at tt and slow; at fast one count lower (80 against 81, code 18 both), so the deck's defaults move a reading by up to one count (doc/notes/conversion-tolerance-check.md) |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair and the drawn pair is judged on its own |
-| transfer curve on the transistors | 31 of 63 points run, each within 3.1 fF or flagged as the model flags it |
 | sndr_stretch | not met, 38.6 to 40.5 dB against 42 dB |

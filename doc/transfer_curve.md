@@ -13,34 +13,34 @@ The table gives the error in fF of each point, or the flag that the conversion s
 | Sensor (pF) | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---:|---:|---:|---:|---:|---:|---:|
 | 1.50 | range | range | range | range | +6.3 | +0.1 |
-| 1.75 | -1.1 | not run | -2.3 | not run | +4.3 | not run |
+| 1.75 | -1.1 | -1.1 | -2.3 | +0.3 | +4.3 | -1.8 |
 | 2.00 | +2.7 | +0.3 | -1.1 | -1.1 | +2.4 | +0.3 |
-| 2.25 | +0.1 | not run | -2.6 | not run | +2.5 | not run |
+| 2.25 | +0.1 | +0.1 | -2.6 | +0.1 | +2.5 | -3.7 |
 | 2.50 | -0.9 | -0.9 | -1.4 | -1.4 | +0.7 | +2.7 |
-| 2.75 | -1.1 | not run | -0.9 | not run | -1.3 | not run |
+| 2.75 | -1.1 | -1.1 | -0.9 | -0.9 | -1.3 | +0.8 |
 | 3.00 | +2.7 | +0.3 | -2.4 | +0.3 | +0.8 | +0.8 |
-| 3.25 | +0.1 | not run | -2.0 | not run | -1.1 | not run |
+| 3.25 | +0.1 | +0.1 | -2.0 | +0.7 | -1.1 | -1.1 |
 | 3.50 | -0.2 | -0.9 | -0.8 | +1.9 | -3.1 | -3.1 |
-| 3.75 | +1.2 | not run | +0.4 | not run | -0.8 | not run |
+| 3.75 | +1.2 | -1.1 | +0.4 | +0.4 | -0.8 | +3.3 |
 | 4.00 | -1.3 | -1.3 | +0.8 | +0.8 | -0.7 | +1.4 |
-| 4.25 | +0.1 | not run | +2.1 | not run | -2.6 | not run |
-| 4.50 | +2.2 | -0.2 | +0.6 | not run | -0.5 | -2.5 |
-| 4.75 | +1.2 | not run | +1.0 | not run | -2.5 | not run |
+| 4.25 | +0.1 | +0.1 | +2.1 | -0.6 | -2.6 | -0.6 |
+| 4.50 | +2.2 | -0.2 | +0.6 | -2.0 | -0.5 | -2.5 |
+| 4.75 | +1.2 | -1.1 | +1.0 | -1.6 | -2.5 | -4.5 |
 | 5.00 | +1.0 | -1.4 | +2.2 | +2.2 | +1.9 | +1.9 |
-| 5.25 | +2.4 | not run | -0.0 | not run | +2.0 | not run |
+| 5.25 | +2.4 | +0.0 | -0.0 | -0.0 | +2.0 | -2.1 |
 | 5.50 | +2.2 | -0.2 | +1.2 | +1.2 | +4.1 | -2.0 |
-| 5.75 | +1.9 | not run | +5.1 | not run | +4.2 | not run |
-| 6.00 | +3.3 | -1.4 | +5.5 | +0.2 | range | not run |
-| 6.25 | +3.1 | not run | +4.0 | not run | range | not run |
+| 5.75 | +1.9 | -0.4 | +5.1 | -0.2 | +4.2 | -4.0 |
+| 6.00 | +3.3 | -1.4 | +5.5 | +0.2 | range | range |
+| 6.25 | +3.1 | -1.6 | +4.0 | -1.3 | range | range |
 | 6.50 | +4.5 | -2.5 | +5.3 | -2.7 | range | range |
 
 ## 3 Transistor points not run
 
 A transistor point is read only from a run that ended with the figures of benches/reading.py. The points below have no such run.
 
-- tt: 1.75 pF, 2.25 pF, 2.75 pF, 3.25 pF, 3.75 pF, 4.25 pF, 4.75 pF, 5.25 pF, 5.75 pF, 6.25 pF.
-- slow: 1.75 pF, 2.25 pF, 2.75 pF, 3.25 pF, 3.75 pF, 4.25 pF, 4.5 pF, 4.75 pF, 5.25 pF, 5.75 pF, 6.25 pF.
-- fast: 1.75 pF, 2.25 pF, 2.75 pF, 3.25 pF, 3.75 pF, 4.25 pF, 4.75 pF, 5.25 pF, 5.75 pF, 6 pF, 6.25 pF.
+- tt: every point has run.
+- slow: every point has run.
+- fast: every point has run.
 
 ## 4 Residue sweep
 
@@ -59,37 +59,69 @@ The model's parameters come from the model bench (last commit e7fb756 (Model ste
 
 | Source | Corner | Run folder | Netlist | Tree |
 |---|---|---|---|---|
-| model | tt | build/transfer/model_tt | ring_pair schematic | commit e661e9b |
-| model | slow | build/transfer/model_slow | ring_pair schematic | commit e661e9b |
-| model | fast | build/transfer/model_fast | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_1.5p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_2p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_2.5p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_3p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_3.5p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_4p (a link to build/conversion) | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_4.5p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_5p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_5.5p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_6p | ring_pair schematic | commit e661e9b |
-| transistors | tt | build/transfer/tt_6.5p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_1.5p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_2p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_2.5p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_3p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_3.5p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_4p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_5p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_5.5p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_6p | ring_pair schematic | commit e661e9b |
-| transistors | slow | build/transfer/slow_6.5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_1.5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_2p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_2.5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_3p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_3.5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_4p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_4.5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_5.5p | ring_pair schematic | commit e661e9b |
-| transistors | fast | build/transfer/fast_6.5p | ring_pair schematic | commit e661e9b |
+| model | tt | build/transfer/model_tt | ring_pair schematic | commit 1021947 |
+| model | slow | build/transfer/model_slow | ring_pair schematic | commit 1021947 |
+| model | fast | build/transfer/model_fast | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_1.5p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_1.75p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_2p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_2.25p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_2.5p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_2.75p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_3p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_3.25p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_3.5p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_3.75p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_4p (a link to build/conversion) | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_4.25p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_4.5p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_4.75p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_5p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_5.25p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_5.5p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_5.75p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_6p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_6.25p | ring_pair schematic | commit 1021947 |
+| transistors | tt | build/transfer/tt_6.5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_1.5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_1.75p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_2p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_2.25p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_2.5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_2.75p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_3p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_3.25p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_3.5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_3.75p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_4p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_4.25p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_4.5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_4.75p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_5.25p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_5.5p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_5.75p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_6p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_6.25p | ring_pair schematic | commit 1021947 |
+| transistors | slow | build/transfer/slow_6.5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_1.5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_1.75p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_2p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_2.25p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_2.5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_2.75p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_3p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_3.25p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_3.5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_3.75p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_4p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_4.25p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_4.5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_4.75p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_5.25p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_5.5p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_5.75p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_6p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_6.25p | ring_pair schematic | commit 1021947 |
+| transistors | fast | build/transfer/fast_6.5p | ring_pair schematic | commit 1021947 |

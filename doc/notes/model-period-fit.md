@@ -27,9 +27,11 @@ fast 5.0 pF among them) and one count more at tt 2.0 pF, tt 5.0 pF and
 fast 2.0 pF. Its residue sweep in 10 fF steps stays within 5.7 fF at tt,
 6.9 fF at slow and 6.7 fF at fast (doc/transfer_curve.md).
 
-Later runs brought the transistor points to 31: the model takes the same
-flag at each and the same code at 30 (at 3.5 pF at tt code 12 against 11,
-readings 0.7 fF apart), and of the other 27 readings it is within one count
-at 21 and two or three counts high at 6, among them 6.5 pF at tt (87
-against 84) and slow (100 against 97) and 1.5 pF at fast (88 against 85).
-Why those points differ was not looked into.
+Later runs brought the transistor points to all 63: the model takes the
+same flag at each; of the 57 readings it is within half a count at 20, one
+count at 24, two at 7, three at 6 and four at one (fast, 5.75 pF), mostly
+high near the span's ends (6.0 to 6.5 pF at tt and slow, 1.5 to 2.25 and
+5.25 to 5.75 pF at fast). Why those points differ was not looked into; the
+ring periods at tt near 4 pF are steady from the first cycle (within 0.01 %),
+so the three-cycle period
+measurement of the blocks deck is not the cause.
