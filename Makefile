@@ -13,15 +13,11 @@ export TMPDIR := /tmp
 .PHONY: all build layout layout-plot datasheet-plots transfer-curve transfer-curve-run unit logic flow signoff test crossings clean
 
 # ---------------------------------------------------------------- one conversion
-# CI stops every conversion after five minutes, so this run takes a copy of
-# the configuration whose conversion bench may run to its end. signoff sim
-# exits non-zero here because test_reading, a row of the same bench, needs
-# TEST mode and is not measured by this run, so the target ends on
-# function_typical's own line.
+# signoff sim exits non-zero here because test_reading, a row of the same
+# bench, needs TEST mode and is not measured by this run, so the target
+# ends on function_typical's own line.
 all: build
-	sed '/^name     = "conversion"/,/^$$/ s/^minutes  = 5$$/minutes  = 300/' $(CONFIG) > build/conversion.toml
-	grep -q '^minutes  = 300$$' build/conversion.toml
-	signoff sim build/conversion.toml conversion --corner tt --samples 0 --at csense=4p --at test_mode=0 --at shorted=0 \
+	signoff sim $(CONFIG) conversion --corner tt --samples 0 --at csense=4p --at test_mode=0 --at shorted=0 \
 	  --out build/conversion > build/conversion.log 2>&1 || true
 	cat build/conversion.log
 	grep -q '^row function_typical, met' build/conversion.log

@@ -55,7 +55,7 @@ csense   sensor_cap  0           {csense}
 rshort   sensor_cap  0           {shorted > 0.5 ? 1 : 1e15}
 
 * ---------------------------------------------------------------- DUT
-xcore  en sar dsm code0 code1 code2 code3 code4 test_sel pd_q fire slip_r slip_s ring_clk sensor vdd 0  riccap_core
+xcore  en sar dsm code0 code1 code2 code3 code4 test_sel pd_q slip_r slip_s ring_clk ring_clk_r sensor vdd 0  riccap_core
 
 * ---------------------------------------------------------------- logic
 * The gate netlist of riccap_ctrl runs in Icarus and dumps its activity for
@@ -64,9 +64,9 @@ xcore  en sar dsm code0 code1 code2 code3 code4 test_sel pd_q fire slip_r slip_s
 .model from_logic  dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model ctrl_logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/riccap_cosim.vvp" "+vcd+frame.vcd"]
 
-ain   [clk_pin rst_pin start_pin test_pin pd_q fire slip_r slip_s ring_clk]
-+     [d_clk d_rst_n d_start d_test d_pd_q d_fire d_slip_r d_slip_s d_ring_clk]  to_logic
-alogic [d_clk d_rst_n d_start d_test d_pd_q d_fire d_slip_r d_slip_s d_ring_clk]
+ain   [clk_pin rst_pin start_pin test_pin pd_q slip_r slip_s ring_clk ring_clk_r]
++     [d_clk d_rst_n d_start d_test d_pd_q d_slip_r d_slip_s d_ring_clk d_ring_clk_r]  to_logic
+alogic [d_clk d_rst_n d_start d_test d_pd_q d_slip_r d_slip_s d_ring_clk d_ring_clk_r]
 +      [d_en d_sar d_dsm d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_test_sel d_busy d_ready
 +       d_code4 d_code3 d_code2 d_code1 d_code0 d_count7 d_count6 d_count5 d_count4
 +       d_count3 d_count2 d_count1 d_count0 d_range d_fault d_bitstream d_bit_clk]  ctrl_logic
@@ -87,7 +87,7 @@ aresult [d_busy d_ready d_code4 d_code3 d_code2 d_code1 d_code0 d_count7 d_count
 .control
 save v(vdd) v(ready) v(fault) v(range) v(busy) i(vsup) v(out0) v(out1) v(out2) v(out3) v(out4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
-+ v(en) v(sar) v(dsm) v(pd_q) v(fire) v(slip_r) v(slip_s) v(ring_clk)
++ v(en) v(sar) v(dsm) v(pd_q) v(slip_r) v(slip_s) v(ring_clk) v(ring_clk_r)
 + v(xcore.pk_s) v(xcore.pk_r) v(xcore.step) v(xcore.step_s) v(sensor) v(xcore.xpair.ref)
 stop when v(ready) > 0.9
 tran 1u $&t_end 0 $&t_max

@@ -3,21 +3,25 @@
 # edges.py  phase detector edge, decision and slip figures
 # ----------------------------------------------------------------
 
+import bisect
 import math
 import os
 import sys
 
 # ---------------------------------------------------------------- runs and columns
-RUNS = ("sar_ref", "sar_sensor", "dsm_up", "dsm_down", "dsm_fine", "extra_peak", "missing_peak")
-SAR_RUNS = ("sar_ref", "sar_sensor")
-CROSSING_RUNS = ("sar_ref", "sar_sensor", "dsm_up", "dsm_down", "dsm_fine")
+SAR_RUNS = ("sar_tie_ref", "sar_tie_sensor", "sar_ref", "sar_sensor",
+            "sar_slip_r", "sar_slip_s", "sar_msb_low", "sar_msb_high")
+DSM_RUNS = ("dsm_up", "dsm_down", "dsm_fine", "extra_peak", "missing_peak")
+RUNS = SAR_RUNS + DSM_RUNS
+CROSSING_RUNS = ("sar_tie_ref", "sar_tie_sensor", "sar_ref", "sar_sensor", "sar_msb_high",
+                 "dsm_up", "dsm_down", "dsm_fine")
 
 COLUMNS = (
-    "time", "supply", "pk_s", "pk_r", "en", "sar", "dsm",
-    "peak_s", "valley_s", "peak_r", "valley_r", "slow_s", "high_s", "low_s", "slow_r", "high_r", "low_r",
-    "count0_s", "count1_s", "count0_r", "count1_r", "third_s", "flag_r", "decision",
-    "lead_r", "lead_s", "clear", "bit", "retime_r", "retime_s",
-    "fire", "pd_q", "step", "step_s", "ring_clk", "slip_r", "slip_s",
+    "time", "supply", "pk_s", "pk_r", "en", "dsm",
+    "peak_s", "peak_r", "slow_s", "high_s", "low_s", "slow_r", "high_r", "low_r",
+    "lead_r", "lead_s", "clear", "retime_r", "retime_s",
+    "pd_q", "step", "step_s", "ring_clk", "ring_clk_r", "slip_r", "slip_s",
+    "keep_r", "keep_s",
 )
 MINIMUM_ROWS = 20
 
@@ -28,10 +32,35 @@ MINIMUM_ROWS = 20
 WINDOW = 10e-9
 SLOW_WINDOW = 100e-9
 
+# A flop whose data moves as it samples resolves late, because its keepers
+# are weak by design (tt, extra_peak: pd_q 16 ns after its slave opened, with
+# the pair's edge halfway 3.5 ns before the master closed). A flop that
+# samples another flop may therefore change up to RESOLVE_WINDOW after its own
+# clock, but a change later than WINDOW counts as clocked only if the flop's
+# data was between the logic levels from SETUP before to HOLD after the
+# midpoint of the edge that closed its master. The pair's flops take the
+# supply and keep WINDOW.
+RESOLVE_WINDOW = 100e-9
+
+# The master's minimum transmission gate passes a level near the supply
+# weakly against its keeper. At tt a pair edge that reached HIGH 2.2 ns before
+# pd_q's master closed still left pd_q to settle 16 ns after its slave opened.
+# SETUP is three times that lag scaled to the slow corner, whose gates are
+# about 1.5 times slower, and HOLD covers the closing phase net's fall of up
+# to 4 ns there.
+SETUP = 10e-9
+HOLD = 5e-9
+
 # A decision is scored only if both edges that decide it were resolved by
 # time steps of at most RESOLUTION, since a longer step leaves its timing
 # unknown.
 RESOLUTION = 2.5e-9
+
+# A SAR trial whose third peaks lie closer than SAR_TIE may be decided either
+# way, as the pair needs a lead of its two slow stages. 20 ns at the third
+# peak is at most 3.2 fF (fast corner), against the SAR pass's 60 fF of
+# redundancy.
+SAR_TIE = 20e-9
 
 # Levels below LOW and above HIGH of the supply are logic levels. The time of
 # an edge is its last crossing of half the supply.
@@ -41,40 +70,37 @@ HIGH = 0.7
 RISE, FALL, ANY = 1, -1, 0
 
 # Effect: the edges that may cause it, as (cause, cause edge, effect edge) with
-# an optional window of its own. The third-peak decodes may move with either en
-# edge, since en resets the counters that they decode.
+# an optional window of its own.
 CAUSES = {
-    "peak_s":   [("pk_s", RISE, RISE), ("pk_s", FALL, FALL)],
-    "valley_s": [("pk_s", RISE, FALL), ("pk_s", FALL, RISE)],
-    "peak_r":   [("pk_r", RISE, RISE), ("pk_r", FALL, FALL)],
-    "valley_r": [("pk_r", RISE, FALL), ("pk_r", FALL, RISE)],
-    "ring_clk": [("pk_s", FALL, RISE), ("pk_s", RISE, FALL)],
-    "high_s":   [("slow_s", RISE, RISE, SLOW_WINDOW), ("peak_s", FALL, FALL)],
-    "low_s":    [("slow_s", FALL, RISE, SLOW_WINDOW), ("peak_s", RISE, FALL)],
-    "high_r":   [("slow_r", RISE, RISE, SLOW_WINDOW), ("peak_r", FALL, FALL)],
-    "low_r":    [("slow_r", FALL, RISE, SLOW_WINDOW), ("peak_r", RISE, FALL)],
+    "peak_s":     [("pk_s", RISE, RISE), ("pk_s", FALL, FALL)],
+    "peak_r":     [("pk_r", RISE, RISE), ("pk_r", FALL, FALL)],
+    "ring_clk":   [("pk_s", FALL, RISE), ("pk_s", RISE, FALL)],
+    "ring_clk_r": [("pk_r", FALL, RISE), ("pk_r", RISE, FALL)],
+    "high_s":     [("slow_s", RISE, RISE, SLOW_WINDOW), ("peak_s", FALL, FALL)],
+    "low_s":      [("slow_s", FALL, RISE, SLOW_WINDOW), ("peak_s", RISE, FALL)],
+    "high_r":     [("slow_r", RISE, RISE, SLOW_WINDOW), ("peak_r", FALL, FALL)],
+    "low_r":      [("slow_r", FALL, RISE, SLOW_WINDOW), ("peak_r", RISE, FALL)],
 
-    "count0_s": [("high_s", RISE, ANY), ("en", FALL, FALL)],
-    "count1_s": [("high_s", RISE, ANY), ("en", FALL, FALL)],
-    "count0_r": [("high_r", RISE, ANY), ("en", FALL, FALL)],
-    "count1_r": [("high_r", RISE, ANY), ("en", FALL, FALL)],
-    "third_s":  [("count0_s", FALL, RISE), ("count1_s", FALL, FALL), ("en", ANY, ANY)],
-    "flag_r":   [("count0_r", FALL, RISE), ("count1_r", FALL, FALL), ("en", ANY, ANY)],
-    "decision": [("third_s", RISE, ANY), ("en", FALL, FALL)],
-    "fire":     [("low_s", RISE, ANY), ("en", FALL, FALL)],
+    "lead_r":     [("high_r", RISE, RISE), ("clear", RISE, FALL)],
+    "lead_s":     [("high_s", RISE, RISE), ("clear", RISE, FALL)],
+    "clear":      [("lead_r", ANY, ANY, SLOW_WINDOW), ("lead_s", ANY, ANY, SLOW_WINDOW), ("en", ANY, ANY)],
+    "pd_q":       [("high_s", RISE, ANY, RESOLVE_WINDOW), ("en", FALL, FALL)],
+    "retime_r":   [("low_r", RISE, ANY, RESOLVE_WINDOW), ("en", FALL, RISE)],
+    "retime_s":   [("low_s", RISE, ANY, RESOLVE_WINDOW), ("en", FALL, RISE)],
+    "slip_r":     [("high_r", RISE, RISE, RESOLVE_WINDOW), ("en", FALL, FALL)],
+    "slip_s":     [("high_s", RISE, RISE, RESOLVE_WINDOW), ("en", FALL, FALL)],
 
-    "lead_r":   [("high_r", RISE, RISE), ("clear", RISE, FALL)],
-    "lead_s":   [("high_s", RISE, RISE), ("clear", RISE, FALL)],
-    "clear":    [("lead_r", ANY, ANY, SLOW_WINDOW), ("lead_s", ANY, ANY, SLOW_WINDOW), ("en", ANY, ANY)],
-    "bit":      [("high_s", RISE, ANY), ("en", FALL, FALL)],
-    "retime_r": [("low_r", RISE, ANY), ("en", FALL, RISE)],
-    "retime_s": [("low_s", RISE, ANY), ("en", FALL, RISE)],
-    "slip_r":   [("high_r", RISE, RISE), ("en", FALL, FALL)],
-    "slip_s":   [("high_s", RISE, RISE), ("en", FALL, FALL)],
+    "step":       [("retime_r", ANY, ANY), ("dsm", ANY, ANY)],
+    "step_s":     [("retime_s", ANY, ANY), ("dsm", ANY, ANY)],
+}
 
-    "pd_q":     [("decision", ANY, ANY), ("bit", ANY, ANY), ("sar", ANY, ANY)],
-    "step":     [("retime_r", ANY, ANY), ("dsm", ANY, ANY)],
-    "step_s":   [("retime_s", ANY, ANY), ("dsm", ANY, ANY)],
+# Flop: its data and the edge that closes its master
+SAMPLES = {
+    "pd_q":     ("lead_r", "low_s", FALL),
+    "retime_r": ("pd_q", "high_r", FALL),
+    "retime_s": ("pd_q", "high_s", FALL),
+    "slip_r":   ("keep_r", "low_r", FALL),
+    "slip_s":   ("keep_s", "low_s", FALL),
 }
 
 
@@ -157,30 +183,95 @@ def level(times, values, supply, at):
     return values[index] > 0.5 * supply
 
 
-def unclocked(transitions, causes=CAUSES, window=WINDOW):
-    """Changes with no cause of theirs within the window.
+def moving(times, values, supply, start, stop):
+    """The level nearest half the supply that a signal passes between its logic
+    levels from start to stop, as (level, time), or None if it stays at a level.
+
+    The waveform is taken as linear between time points, so a signal that
+    steps from one level to the other passes half the supply in between.
+    """
+    low, middle, high = LOW * supply, 0.5 * supply, HIGH * supply
+
+    def at(time):
+        if time <= times[0]:
+            return values[0]
+        if time >= times[-1]:
+            return values[-1]
+        index = bisect.bisect_left(times, time)
+        fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+        return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, stop)
+    points = [(start, at(start))] + list(zip(times[first:last], values[first:last])) + [(stop, at(stop))]
+    passed = [(value, time) for time, value in points if low < value < high]
+    for (before, old), (after, new) in zip(points, points[1:]):
+        if (old <= low and new >= high) or (old >= high and new <= low):
+            passed.append((middle, before + (middle - old) / (new - old) * (after - before)))
+    return min(passed, key=lambda found: abs(found[0] - middle), default=None)
+
+
+def moving_sample(effect, clock, transitions, columns, samples=SAMPLES):
+    """(data, level, offset) if the flop's data was between the logic levels
+    from SETUP before to HOLD after the last closing of its master before its
+    clock, offset being the level's time after that closing, else None."""
+    data, closing, closing_sense = samples[effect]
+    if columns is None or data not in columns:
+        raise EdgesError(f"{effect}: data column {data} missing")
+    if closing not in transitions:
+        raise EdgesError(f"{effect}: clock column {closing} missing")
+    closes = [time for time, sense, _, _ in transitions[closing] if sense == closing_sense and time <= clock]
+    if not closes:
+        return None
+    supply = max(columns["supply"])
+    found = moving(columns["time"], columns[data], supply, closes[-1] - SETUP, closes[-1] + HOLD)
+    if found is None:
+        return None
+    return data, found[0], found[1] - closes[-1]
+
+
+def clocking(transitions, columns=None, causes=CAUSES, window=WINDOW, samples=SAMPLES):
+    """Changes with no cause of theirs within the window, and the late changes
+    of sampling flops that a moving data input excuses.
 
     A cause counts if it is under way by the time step after the effect's,
     because trapezoidal steps of about 1 ns across a gate chain can show an
     output at its new level one point before the input that drives it.
+    Returns (unclocked, excused), unclocked as (effect, time, sense) and
+    excused as (effect, time, sense, delay, data, level, offset).
     """
-    found = []
+    found, excused = [], []
     for effect, rules in causes.items():
         for time, sense, _, step in transitions.get(effect, []):
             clocked = False
+            late = []
             for cause, cause_sense, effect_sense, *own in rules:
                 if effect_sense not in (ANY, sense):
                     continue
                 limit = own[0] if own else window
                 for cause_time, edge, cause_start, _ in transitions.get(cause, []):
                     if cause_sense in (ANY, edge) and cause_start <= step + 1 and time - limit <= cause_time:
-                        clocked = True
-                        break
+                        if effect in samples and cause_time < time - window:
+                            late.append(cause_time)
+                        else:
+                            clocked = True
+                            break
                 if clocked:
                     break
-            if not clocked:
+            if clocked:
+                continue
+            for clock in late:
+                sample = moving_sample(effect, clock, transitions, columns, samples)
+                if sample:
+                    excused.append((effect, time, sense, time - clock) + sample)
+                    break
+            else:
                 found.append((effect, time, sense))
-    return found
+    return found, excused
+
+
+def unclocked(transitions, causes=CAUSES, window=WINDOW, columns=None):
+    """Changes with no cause of theirs, as clocking() finds them."""
+    return clocking(transitions, columns, causes, window)[0]
 
 
 # ---------------------------------------------------------------- ideal detector
@@ -223,10 +314,32 @@ def dead_zone(checked):
     return max((lead for lead, right in checked if not right), default=0.0)
 
 
-def sar_margin(pd_q_changes, fire_rise, since):
-    """Time for which pd_q has been steady when fire rises."""
-    last = max((time for time in pd_q_changes if time <= fire_rise), default=since)
-    return fire_rise - max(last, since)
+def steady_time(changes, at, since):
+    """Time for which a set of signals has been steady at a sampling edge."""
+    last = max((time for time in changes if time <= at), default=since)
+    return at - max(last, since)
+
+
+def sar_decision(pd_q, slip_r, slip_s):
+    """The trial's outcome as the logic takes it at the third sensor valley.
+
+    1 keeps the bit (the reference made its third peak first), 0 drops it,
+    None is a fault.
+    """
+    if slip_r and slip_s:
+        return None
+    if slip_r or slip_s:
+        return int(slip_r)
+    return int(pd_q)
+
+
+def sar_wrong(decision, reference_third, sensor_third, tie=SAR_TIE):
+    """Whether a trial's outcome is wrong for the third peaks that it compares."""
+    if decision is None:
+        return True
+    if abs(sensor_third - reference_third) < tie:
+        return False
+    return decision != int(reference_third < sensor_third)
 
 
 # ---------------------------------------------------------------- one run
@@ -248,8 +361,10 @@ def analyse(name, columns):
     reference, sensor = peaks("pk_r"), peaks("pk_s")
     decisions, slip_r, slip_s = ideal_pair(reference, sensor)
 
+    unclocked_changes, excused = clocking(transitions, columns)
     result = {
-        "unclocked": unclocked(transitions),
+        "unclocked": unclocked_changes,
+        "excused": excused,
         "checked": [],
         "delays": [],
         "step_errors": 0,
@@ -271,44 +386,50 @@ def analyse(name, columns):
         if time not in resolved or (peak in reference and peak not in resolved):
             result["unresolved"] += 1
             continue
-        taken = level(times, columns["bit"], supply, 0.5 * (time + later))
+        taken = level(times, columns["pd_q"], supply, 0.5 * (time + later))
         result["checked"].append((lead, taken == bool(bit)))
-        moves = [edge for edge, _, _, _ in transitions["bit"] if time <= edge <= 0.5 * (time + later)]
+        moves = [edge for edge, _, _, _ in transitions["pd_q"] if time <= edge <= 0.5 * (time + later)]
         result["delays"].extend(edge - time for edge in moves[:1])
 
-    # The step follows bit at the next valley of its own ring, gated by dsm.
-    bit_moves = [time for time, _, _, _ in transitions["bit"]]
+    # The step follows pd_q at the next valley of its own ring, gated by dsm.
+    bit_moves = [time for time, _, _, _ in transitions["pd_q"]]
     dsm = level(times, columns["dsm"], supply, 0.5 * (start + stop))
     for ring, step in (("r", "step"), ("s", "step_s")):
         valleys = peaks("pk_" + ring, FALL)
         for valley, later in zip(valleys, valleys[1:] + [stop]):
             if any(abs(move - valley) < WINDOW for move in bit_moves):
                 continue
-            expected = level(times, columns["bit"], supply, valley) and dsm
+            expected = level(times, columns["pd_q"], supply, valley) and dsm
             if level(times, columns[step], supply, 0.5 * (valley + later)) != expected:
                 result["step_errors"] += 1
 
     if name in SAR_RUNS:
-        result["sar_errors"], result["sar_margin"] = check_sar(times, columns, supply, transitions,
-                                                               reference, sensor, start, stop)
+        result["sar"] = check_sar(name, times, columns, supply, transitions, reference, sensor, start, stop)
     return result
 
 
-def check_sar(times, columns, supply, transitions, reference, sensor, start, stop):
-    """Errors of the third-peak comparison, and pd_q's steady time before fire."""
-    if len(reference) < 3 or len(sensor) < 3:
-        raise EdgesError("SAR run has fewer than three peaks on a ring")
-    expected = reference[2] < sensor[2]
-    fire = [(time, sense) for time, sense, _, _ in transitions["fire"] if start < time < stop]
-    if not fire or fire[0][1] != RISE:
-        return 1, -math.inf
-    fire_rise = fire[0][0]
-    errors = len(fire) - 1
-    errors += level(times, columns["pd_q"], supply, fire_rise) != expected
-    errors += sum(1 for time, _, _, _ in transitions["pd_q"] if fire_rise < time < stop)
-    errors += fire_rise < sensor[2]
-    margin = sar_margin([time for time, _, _, _ in transitions["pd_q"] if time > start], fire_rise, start)
-    return errors, margin
+def check_sar(name, times, columns, supply, transitions, reference, sensor, start, stop):
+    """The trial judged as the logic judges it, at the third ring_clk rise after en.
+
+    Returns (wrong, steady, decision, separation), with steady the time for
+    which pd_q, slip_r and slip_s had not moved at that rise, and separation
+    the sensor's third peak minus the reference's, infinite where the
+    reference made fewer than three peaks before en fell.
+    """
+    if len(sensor) < 3:
+        raise EdgesError(f"{name}: fewer than three sensor peaks before en falls")
+    reference_third = reference[2] if len(reference) >= 3 else math.inf
+    valleys = [time for time, sense, _, _ in transitions["ring_clk"] if sense == RISE and start < time < stop]
+    separation = sensor[2] - reference_third
+    if len(valleys) < 3:
+        return True, -math.inf, None, separation
+    third = valleys[2]
+    taken = [level(times, columns[signal], supply, third) for signal in ("pd_q", "slip_r", "slip_s")]
+    decision = sar_decision(*taken)
+    changes = [time for signal in ("pd_q", "slip_r", "slip_s")
+               for time, _, _, _ in transitions[signal] if time > start]
+    wrong = sar_wrong(decision, reference_third, sensor[2])
+    return wrong, steady_time(changes, third, start), decision, separation
 
 
 # ---------------------------------------------------------------- figures
@@ -318,10 +439,11 @@ def figures(results):
     checked = [pair for name in CROSSING_RUNS for pair in results[name]["checked"]]
     delays = [delay for result in results.values() for delay in result["delays"]]
     if not delays:
-        raise EdgesError("no decision changed the bit, so its delay is unknown")
+        raise EdgesError("no decision changed pd_q, so its delay is unknown")
     sar = [results[name] for name in SAR_RUNS]
     return {
         "unclocked_changes": sum(len(result["unclocked"]) for result in results.values()),
+        "late_resolutions": sum(len(result["excused"]) for result in results.values()),
         "dead_zone_ns": dead_zone(checked) * 1e9,
         "decisions": len(checked),
         "unresolved_decisions": sum(result["unresolved"] for result in results.values()),
@@ -333,8 +455,8 @@ def figures(results):
         "crossing_slip": int(any(results[name]["slip_r"] or results[name]["slip_s"] for name in CROSSING_RUNS)),
         "slip_mismatches": sum((result["slip_r"] != result["ideal_slip_r"]) + (result["slip_s"] != result["ideal_slip_s"])
                                for result in results.values()),
-        "sar_errors": sum(result["sar_errors"] for result in sar),
-        "sar_margin_ns": min(result["sar_margin"] for result in sar) * 1e9,
+        "sar_errors": sum(1 for result in sar if result["sar"][0]),
+        "sar_margin_ns": min(result["sar"][1] for result in sar) * 1e9,
     }
 
 
@@ -348,6 +470,16 @@ def main(arguments):
         for effect, time, sense in results[name]["unclocked"]:
             edge = "rises" if sense == RISE else "falls"
             print(f"note: {name}: {effect} {edge} at {time * 1e6:.4f} us without its clock", file=sys.stderr)
+        for effect, time, sense, delay, data, value, offset in results[name]["excused"]:
+            edge = "rises" if sense == RISE else "falls"
+            print(f"note: {name}: {effect} {edge} at {time * 1e6:.4f} us, {delay * 1e9:.1f} ns after its clock, "
+                  f"{data} at {value:.2f} V {offset * 1e9:+.1f} ns from the master's closing", file=sys.stderr)
+        if name in SAR_RUNS:
+            wrong, steady, decision, separation = results[name]["sar"]
+            outcome = {None: "fault", 0: "drop", 1: "keep"}[decision]
+            verdict = "wrong" if wrong else "right"
+            print(f"note: {name}: {outcome} ({verdict}), third peaks {separation * 1e9:+.1f} ns apart, "
+                  f"steady {steady * 1e9:.0f} ns", file=sys.stderr)
     for name, value in figures(results).items():
         print(f"{name} = {value:.6g}")
 

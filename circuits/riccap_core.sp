@@ -5,7 +5,7 @@
 .include ring_pair.sp
 .include phase_detector.sp
 
-.subckt riccap_core en sar dsm code0 code1 code2 code3 code4 test pd_q fire slip_r slip_s ring_clk sensor vdd vss
+.subckt riccap_core en sar dsm code0 code1 code2 code3 code4 test pd_q slip_r slip_s ring_clk ring_clk_r sensor vdd vss
 
 * ---------------------------------------------------------------- from the logic
 xbuf_en    en        vss vss vdd vdd  en_i     sky130_fd_sc_hd__buf_2
@@ -22,13 +22,13 @@ xbuf_c4    code4     vss vss vdd vdd  code4_i  sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- analog core
 xpair  en_i en_b test_i test_b code0_i code1_i code2_i code3_i code4_i sar_i step step_s sensor pk_s pk_r vdd vss  ring_pair
-xpd    pk_s pk_r en_i en_b sar_i dsm_i pd_i fire_i slip_r_i slip_s_i ring_clk_i step step_s vdd vss  phase_detector
+xpd    pk_s pk_r en_i en_b dsm_i pd_i slip_r_i slip_s_i ring_clk_i ring_clk_r_i step step_s vdd vss  phase_detector
 
 * ---------------------------------------------------------------- to the logic
-xbuf_pd    pd_i        vss vss vdd vdd  pd_q      sky130_fd_sc_hd__buf_2
-xbuf_fire  fire_i      vss vss vdd vdd  fire      sky130_fd_sc_hd__buf_2
-xbuf_slr   slip_r_i    vss vss vdd vdd  slip_r    sky130_fd_sc_hd__buf_2
-xbuf_sls   slip_s_i    vss vss vdd vdd  slip_s    sky130_fd_sc_hd__buf_2
-xbuf_clk   ring_clk_i  vss vss vdd vdd  ring_clk  sky130_fd_sc_hd__buf_2
+xbuf_pd    pd_i          vss vss vdd vdd  pd_q        sky130_fd_sc_hd__buf_2
+xbuf_slr   slip_r_i      vss vss vdd vdd  slip_r      sky130_fd_sc_hd__buf_2
+xbuf_sls   slip_s_i      vss vss vdd vdd  slip_s      sky130_fd_sc_hd__buf_2
+xbuf_clk   ring_clk_i    vss vss vdd vdd  ring_clk    sky130_fd_sc_hd__buf_2
+xbuf_clkr  ring_clk_r_i  vss vss vdd vdd  ring_clk_r  sky130_fd_sc_hd__buf_2
 
 .ends riccap_core

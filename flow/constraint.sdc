@@ -10,19 +10,18 @@ set ring_period 1000.0
 
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The sensor ring's shortest period is about 5 us (1.5 pF at the fast corner).
-# ring_clk is constrained at 1 us, so that a short valley pulse and the
+# The shortest ring period is about 5 us (1.5 pF at the fast corner). Both
+# ring clocks are constrained at 1 us, so that a short valley pulse and the
 # half-period paths of the falling-edge flop still have a wide margin.
-create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
+create_clock -name ring_clk   -period $ring_period [get_ports ring_clk]
+create_clock -name ring_clk_r -period $ring_period [get_ports ring_clk_r]
 
-# The two domains meet only through the synchronizers and the ring reset
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks ring_clk]
+# The three domains meet only through the synchronizers and the ring reset
+set_clock_groups -asynchronous \
+    -group [get_clocks clk] -group [get_clocks ring_clk] -group [get_clocks ring_clk_r]
 
 # ---------------------------------------------------------------- ports
-# pd_q is taken by clk for the SAR decisions and by ring_clk for the
-# delta-sigma count, so it has an input delay against each.
 set soc_inputs   [get_ports {rst_n start test}]
-set core_inputs  [get_ports {fire pd_q}]
 set ring_inputs  [get_ports {pd_q slip_r slip_s}]
 set soc_outputs  [get_ports {busy ready code[*] count[*] range fault}]
 set core_outputs [get_ports {en sar dsm dac_code[*] test_sel}]
@@ -41,10 +40,8 @@ set ring_outside [expr {0.2 * $ring_period}]
 
 set_input_delay  -clock clk      -max $clk_outside  $soc_inputs
 set_input_delay  -clock clk      -min 0.0           $soc_inputs
-set_input_delay  -clock clk      -max $clk_outside  $core_inputs
-set_input_delay  -clock clk      -min 0.0           $core_inputs
-set_input_delay  -clock ring_clk -max $ring_outside $ring_inputs -add_delay
-set_input_delay  -clock ring_clk -min 0.0           $ring_inputs -add_delay
+set_input_delay  -clock ring_clk -max $ring_outside $ring_inputs
+set_input_delay  -clock ring_clk -min 0.0           $ring_inputs
 
 set_output_delay -clock clk      -max $clk_outside  $soc_outputs
 set_output_delay -clock clk      -min 0.0           $soc_outputs

@@ -12,10 +12,10 @@ module riccap_model (
     input  logic       test_sel,
     input  real        c_sensor,
     output logic       pd_q,
-    output logic       fire,
     output logic       slip_r,
     output logic       slip_s,
-    output logic       ring_clk
+    output logic       ring_clk,
+    output logic       ring_clk_r
 );
 
     // ------------------------------------------------------------
@@ -56,13 +56,16 @@ module riccap_model (
     // Bench hooks
     // ------------------------------------------------------------
 
-    // Written by testbenches only, for disturbances no parameter covers
-    real sar_lead_ns = 3.0;       // pd_q ahead of fire in a SAR step, negative for after
-    bit  shorted     = 1'b0;      // sensor ring never runs
-    int  stall_peak  = 0;         // sensor ring stops after this delta-sigma peak, 0 never
-    int  upset_peak  = 0;         // delta-sigma sensor peak that is disturbed, 0 never
-    bit  upset_extra = 1'b0;      // 1 adds a peak a quarter period after it, 0 loses it
-    bit  idle_level  = 1'b1;      // ring_clk while en is low
+    // Written by testbenches only, for disturbances no parameter covers.
+    // The stall, upset and stopped reference act in one run of each
+    // conversion, the pass (hook_run 0) or SAR trial 1 to 5.
+    bit  shorted           = 1'b0;    // sensor ring never runs
+    int  hook_run          = 0;       // run the hooks below act in
+    int  stall_peak        = 0;       // sensor ring stops after this peak, 0 never
+    int  upset_peak        = 0;       // sensor peak that is disturbed, 0 never
+    int  upset_extra       = 1;       // extra peaks after it, 0 loses it
+    bit  reference_stopped = 1'b0;    // reference ring never runs
+    bit  idle_level        = 1'b1;    // ring_clk and ring_clk_r while en is low
 
     localparam real NEVER = 1.0e15;
 
@@ -193,25 +196,35 @@ module riccap_model (
         alive = en;
     endtask
 
+    // A trial's own bit is the lowest set bit of its code
+    function automatic int run_number();
+        if (!sar)
+            return 0;
+        for (int b = 0; b < 5; b++)
+            if (dac_code[b])
+                return 5 - b;
+        return 0;
+    endfunction
+
     // ------------------------------------------------------------
     // Clamps
     // ------------------------------------------------------------
 
     initial begin
-        pd_q     = 1'b0;
-        fire     = 1'b0;
-        slip_r   = 1'b0;
-        slip_s   = 1'b0;
-        ring_clk = idle_level;
+        pd_q       = 1'b0;
+        slip_r     = 1'b0;
+        slip_s     = 1'b0;
+        ring_clk   = idle_level;
+        ring_clk_r = idle_level;
     end
 
-    // Clamps take both loads, ring_clk settles a few ns later
+    // Clamps take both loads, the valley outputs settle a few ns later
     always @(negedge en) begin
-        pd_q     = 1'b0;
-        fire     = 1'b0;
-        slip_r   = 1'b0;
-        slip_s   = 1'b0;
-        ring_clk <= #5 idle_level;
+        pd_q       = 1'b0;
+        slip_r     = 1'b0;
+        slip_s     = 1'b0;
+        ring_clk   <= #5 idle_level;
+        ring_clk_r <= #5 idle_level;
     end
 
     // ------------------------------------------------------------
@@ -224,18 +237,20 @@ module riccap_model (
     // peak comes start_periods * T after en.
     //
     // lead is the phase-frequency pair: +1 holds an unanswered
-    // reference peak, -1 an unanswered sensor peak. A second
-    // unanswered peak of either ring is a slip, and the pair then
-    // stays where it is until en falls.
+    // reference peak, -1 an unanswered sensor peak. A second unanswered
+    // peak of either ring sets its slip flag and leaves the pair as it
+    // was. pd_q takes the pair's state just after every sensor peak, in
+    // SAR trials as in the pass, and the logic counts the valleys.
     always @(posedge en) begin : run
         real t_sensor, t_reference, now, soonest;
-        real sensor_time, reference_time, pd_time, extra_time;
-        real reference_peak_time, third_peak_time, reference_lead;
-        bit  sensor_at_peak, reference_at_peak, pd_value;
-        bit  alive, delta_sigma, step_on, step_s_on, flag, bit_held, lost;
-        int  sensor_peaks, reference_peaks, lead;
+        real sensor_time, reference_time, pd_time, reference_peak_time, reference_lead;
+        real extras[$];
+        bit  sensor_at_peak, reference_at_peak, pd_value, extra_peak;
+        bit  alive, delta_sigma, hooked, step_on, step_s_on, bit_held, lost;
+        int  sensor_peaks, lead;
 
         delta_sigma = dsm & ~sar;
+        hooked      = run_number() == hook_run;
         step_on     = delta_sigma;
         step_s_on   = delta_sigma;
         if (delta_sigma)
@@ -245,66 +260,55 @@ module riccap_model (
 
         now                 = 0.0;
         sensor_time         = shorted ? NEVER : sensor_start_periods * t_sensor;
-        reference_time      = ref_start_periods * t_reference;
+        reference_time      = reference_stopped && hooked ? NEVER : ref_start_periods * t_reference;
         sensor_at_peak      = 1'b1;
         reference_at_peak   = 1'b1;
         pd_time             = NEVER;
         pd_value            = 1'b0;
-        extra_time          = NEVER;
         reference_peak_time = -NEVER;
-        third_peak_time     = -NEVER;
         sensor_peaks        = 0;
-        reference_peaks     = 0;
         lead                = 0;
-        flag                = 1'b0;
         bit_held            = 1'b0;
+        extras.delete();
 
         forever begin
             soonest = pd_time;
-            if (extra_time < soonest)     soonest = extra_time;
-            if (sensor_time < soonest)    soonest = sensor_time;
-            if (reference_time < soonest) soonest = reference_time;
+            if (extras.size() != 0 && extras[0] < soonest) soonest = extras[0];
+            if (sensor_time < soonest)                     soonest = sensor_time;
+            if (reference_time < soonest)                  soonest = reference_time;
 
             ring_wait(soonest - now, alive);
             if (!alive)
                 disable run;
-            now = soonest;
+            now        = soonest;
+            extra_peak = extras.size() != 0 && now == extras[0];
 
-            // pd_q output, a flop and a multiplexer behind its clock
+            // pd_q output, a flop behind the sensor peak
             if (now == pd_time) begin
                 pd_q    = pd_value;
                 pd_time = NEVER;
             end
 
             // Sensor peak, real or injected
-            else if (now == extra_time || (now == sensor_time && sensor_at_peak)) begin
+            else if (extra_peak || (now == sensor_time && sensor_at_peak)) begin
                 lost = 1'b0;
-                if (now == extra_time) begin
-                    extra_time = NEVER;
+                if (extra_peak) begin
+                    void'(extras.pop_front());
                 end else begin
                     sensor_peaks++;
                     ring_clk       = 1'b0;
                     sensor_time    = now + sensor_duty * t_sensor;
                     sensor_at_peak = 1'b0;
 
-                    if (delta_sigma && sensor_peaks == upset_peak) begin
-                        lost = ~upset_extra;
-                        if (upset_extra)
-                            extra_time = now + t_sensor / 4.0;
+                    // Injected peaks reach the pair only, a quarter
+                    // period after the real one and then an eighth apart
+                    if (hooked && sensor_peaks == upset_peak) begin
+                        lost = upset_extra == 0;
+                        for (int i = 0; i < upset_extra; i++)
+                            extras.push_back(now + (0.25 + 0.125 * i) * t_sensor);
                     end
 
-                    // Third-peak comparison, pd_q shortly before fire
-                    if (sar && sensor_peaks == 3) begin
-                        reference_lead = flag ? now - third_peak_time :
-                                         reference_at_peak && reference_peaks == 2 ?
-                                         reference_time - now : NEVER;
-                        pd_value = decide(flag, reference_lead);
-                        pd_time  = sensor_time - sar_lead_ns;
-                        if (pd_time < now)
-                            pd_time = now;
-                    end
-
-                    if (delta_sigma && stall_peak != 0 && sensor_peaks >= stall_peak)
+                    if (hooked && stall_peak != 0 && sensor_peaks >= stall_peak)
                         sensor_time = NEVER;
                 end
 
@@ -317,10 +321,8 @@ module riccap_model (
                         slip_s = 1'b1;
                     else
                         lead--;
-                    if (delta_sigma) begin
-                        pd_value = bit_held;
-                        pd_time  = now + pd_delay_ns;
-                    end
+                    pd_value = bit_held;
+                    pd_time  = now + pd_delay_ns;
                 end
             end
 
@@ -328,8 +330,6 @@ module riccap_model (
             // the replica's step follows the held decision
             else if (now == sensor_time) begin
                 ring_clk = 1'b1;
-                if (sar && sensor_peaks == 3)
-                    fire = 1'b1;
                 if (delta_sigma)
                     step_s_on = bit_held;
                 t_sensor       = sensor_period(step_s_on);
@@ -339,12 +339,8 @@ module riccap_model (
 
             // Reference peak
             else if (reference_at_peak) begin
-                reference_peaks++;
+                ring_clk_r          = 1'b0;
                 reference_peak_time = now;
-                if (reference_peaks == 3) begin
-                    flag            = 1'b1;
-                    third_peak_time = now;
-                end
                 if (lead == 1)
                     slip_r = 1'b1;
                 else
@@ -353,8 +349,10 @@ module riccap_model (
                 reference_at_peak = 1'b0;
             end
 
-            // Reference valley, where the step follows the held decision
+            // Reference valley, ring_clk_r's rising edge, where the step
+            // follows the held decision
             else begin
+                ring_clk_r = 1'b1;
                 if (delta_sigma)
                     step_on = bit_held;
                 t_reference       = reference_period(step_on);

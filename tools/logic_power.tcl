@@ -43,9 +43,10 @@ if {[catch {
     read_verilog $netlist
     link_design riccap_ctrl
 
-    create_clock -name clk      -period $clk_period  [get_ports clk]
-    create_clock -name ring_clk -period $ring_period [get_ports ring_clk]
-    set_clock_groups -asynchronous -group clk -group ring_clk
+    create_clock -name clk        -period $clk_period  [get_ports clk]
+    create_clock -name ring_clk   -period $ring_period [get_ports ring_clk]
+    create_clock -name ring_clk_r -period $ring_period [get_ports ring_clk_r]
+    set_clock_groups -asynchronous -group clk -group ring_clk -group ring_clk_r
 } message]} {
     fail $message
 }

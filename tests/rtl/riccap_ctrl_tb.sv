@@ -12,7 +12,7 @@ module riccap_ctrl_tb;
     localparam real SLOWEST    = 55.0e3;               // ns, ring period at 6.5 pF, slow corner
 
     logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       start = 1'b0;
     logic       test  = 1'b0;
 
@@ -20,26 +20,30 @@ module riccap_ctrl_tb;
     logic [4:0] code, dac_code;
     logic [7:0] count;
     logic       en, sar, dsm, test_sel;
-    logic       pd_q, fire, slip_r, slip_s, ring_clk;
+    logic       pd_q, slip_r, slip_s, ring_clk, ring_clk_r;
     real        c_sensor = 4.0;                        // pF
 
     riccap_ctrl dut (.*);
 
     riccap_model model (
-        .en       (en),
-        .sar      (sar),
-        .dsm      (dsm),
-        .dac_code (dac_code),
-        .test_sel (test_sel),
-        .c_sensor (c_sensor),
-        .pd_q     (pd_q),
-        .fire     (fire),
-        .slip_r   (slip_r),
-        .slip_s   (slip_s),
-        .ring_clk (ring_clk)
+        .en         (en),
+        .sar        (sar),
+        .dsm        (dsm),
+        .dac_code   (dac_code),
+        .test_sel   (test_sel),
+        .c_sensor   (c_sensor),
+        .pd_q       (pd_q),
+        .slip_r     (slip_r),
+        .slip_s     (slip_s),
+        .ring_clk   (ring_clk),
+        .ring_clk_r (ring_clk_r)
     );
 
     always #(CLK_PERIOD / 2.0) clk = ~clk;
+
+    // Reset falls from unknown after time 0, so that every asynchronous
+    // reset sees an edge whatever the order of the first processes
+    initial #0.5 rst_n = 1'b0;
 
     // ------------------------------------------------------------
     // Bookkeeping
@@ -47,7 +51,7 @@ module riccap_ctrl_tb;
 
     int  failures;
     int  checks;
-    int  sar_steps, dsm_passes, strobes, starts, fires_near_edge;
+    int  sar_steps, dsm_passes, strobes, starts;
     bit  stream[$];
     real start_time, en_fall_time, clk_rise_time, en_delay;
     bit  test_sel_at_start;
@@ -84,12 +88,25 @@ module riccap_ctrl_tb;
         check(test_sel === test_sel_at_start, "test_sel held through the conversion");
     end
 
-    // SAR steps whose fire lands within 5 ns of a rising clk edge
-    always @(posedge fire) begin
-        #5;
-        if ($realtime - clk_rise_time < 10.0)
-            fires_near_edge++;
-    end
+    // Third valleys of SAR trials, those within 5 ns of a rising clk
+    // edge, and the slips the model had raised by then
+    int  trial_valleys, thirds_near_edge, trials_slip_r, trials_slip_s, trials_both_slips;
+
+    always @(posedge en)
+        if (sar) trial_valleys = 0;
+
+    always @(posedge ring_clk)
+        if (en && sar) begin
+            trial_valleys++;
+            if (trial_valleys == 3) begin
+                trials_slip_r     += slip_r;
+                trials_slip_s     += slip_s;
+                trials_both_slips += slip_r & slip_s;
+                #5;
+                if ($realtime - clk_rise_time < 10.0)
+                    thirds_near_edge++;
+            end
+        end
 
     always @(posedge bit_clk) begin
         check(dsm === 1'b1, "bit_clk only in the delta-sigma pass");
@@ -163,10 +180,13 @@ module riccap_ctrl_tb;
     // ------------------------------------------------------------
 
     task automatic convert(output real took);
-        sar_steps       = 0;
-        dsm_passes      = 0;
-        strobes         = 0;
-        fires_near_edge = 0;
+        sar_steps         = 0;
+        dsm_passes        = 0;
+        strobes           = 0;
+        thirds_near_edge  = 0;
+        trials_slip_r     = 0;
+        trials_slip_s     = 0;
+        trials_both_slips = 0;
         stream.delete();
         ones            = 0;
         valleys         = 0;
@@ -243,6 +263,21 @@ module riccap_ctrl_tb;
         check(en === 1'b0 && sar === 1'b0 && dsm === 1'b0, {name, ": rings stopped"});
     endtask
 
+    // A time-out while sensor valleys still arrive reads as the span's top
+    task automatic expect_slow(input string name, input int steps_expected, input int passes_expected,
+                               input real took);
+        $display("%-36s code %2d  count %3d  range %b  fault %b  %0.3f ms",
+                 name, code, count, range, fault, took / 1.0e6);
+        check(outputs_known(), {name, ": outputs known"});
+        check(fault === 1'b0, {name, ": no fault"});
+        check(range === 1'b1 && code === 5'd31 && count === 8'd128, {name, ": range, code 31, count 128"});
+        check(sar_steps == steps_expected && dsm_passes == passes_expected,
+              $sformatf("%s: %0d SAR steps and %0d passes", name, sar_steps, dsm_passes));
+        check(took < FRAME, $sformatf("%s: took %0.3f ms", name, took / 1.0e6));
+        check(en === 1'b0 && sar === 1'b0 && dsm === 1'b0, {name, ": rings stopped"});
+        check(bit_clk === 1'b0 && bitstream === 1'b0, {name, ": bitstream idle"});
+    endtask
+
     task automatic expect_reset_values(input string name);
         check({busy, ready, code, count, range, fault, en, sar, dsm, dac_code, test_sel,
                bitstream, bit_clk} === '0, {name, ": reset values"});
@@ -272,19 +307,17 @@ module riccap_ctrl_tb;
         model.ref_k_ns_per_pf    = factor * reference_k;
     endtask
 
-    // Scales the rings so that every SAR fire lands at offset ns from a
-    // rising clk edge. en rises en_delay after its own edge, and fire
-    // comes at the valley after the third peak.
-    task automatic sar_near_edge(input string name, input real c, input real offset, input real lead);
-        real fire_after, lead_before;
-        fire_after  = (model.sensor_start_periods + 2.0 + model.sensor_duty) * sensor_period(c);
-        lead_before = model.sar_lead_ns;
-        scale_rings((3.0 * CLK_PERIOD + offset - en_delay) / fire_after);
-        model.sar_lead_ns = lead;
+    // Scales the rings so that the third sensor valley of every SAR
+    // trial lands at offset ns from a rising clk edge. en rises en_delay
+    // after its own edge.
+    task automatic sar_near_edge(input string name, input real c, input real offset);
+        real third_after;
+        third_after = (model.sensor_start_periods + 2.0 + model.sensor_duty) * sensor_period(c);
+        scale_rings((3.0 * CLK_PERIOD + offset - en_delay) / third_after);
         normal(name, c);
-        check(fires_near_edge == 5, $sformatf("%s: %0d of 5 fires near a clk edge", name, fires_near_edge));
+        check(thirds_near_edge == 5,
+              $sformatf("%s: %0d of 5 third valleys near a clk edge", name, thirds_near_edge));
         scale_rings(1.0);
-        model.sar_lead_ns = lead_before;
     endtask
 
     // ------------------------------------------------------------
@@ -334,11 +367,19 @@ module riccap_ctrl_tb;
         model.sensor_start_periods  = sensor_start;
         model.ref_start_periods     = reference_start;
 
-        // Third peak against a clk edge
-        sar_near_edge("SAR fire 2 ns before clk", 5.0, -2.0, 3.0);
-        sar_near_edge("SAR fire 1 ns after clk, pd_q before", 5.0, 1.0, 3.0);
-        sar_near_edge("SAR pd_q 1 ns after fire and clk", 5.0, -0.5, -1.0);
-        sar_near_edge("SAR pd_q 1 ns after fire, 2.2 pF", 2.2, -0.5, -1.0);
+        // Third valley against a clk edge
+        sar_near_edge("third valley 2 ns before clk", 5.0, -2.0);
+        sar_near_edge("third valley 1 ns after clk", 5.0, 1.0);
+        sar_near_edge("third valley 0.5 ns before clk", 5.0, -0.5);
+        sar_near_edge("third valley at clk, 2.2 pF", 2.2, 0.0);
+
+        // Slips within the first three peaks of a trial decide it
+        normal("6.5 pF, reference slips in SAR", 6.5);
+        check(trials_slip_r > 0 && trials_slip_s == 0,
+              $sformatf("6.5 pF: %0d trials with slip_r, %0d with slip_s", trials_slip_r, trials_slip_s));
+        normal("1.6 pF, sensor slips in SAR", 1.6);
+        check(trials_slip_s > 0 && trials_slip_r == 0,
+              $sformatf("1.6 pF: %0d trials with slip_r, %0d with slip_s", trials_slip_r, trials_slip_s));
 
         // Start while busy
         starts_before = starts;
@@ -472,6 +513,30 @@ module riccap_ctrl_tb;
         convert(took);
         expect_range("8 pF", 31, 128, 1'b1, took);
 
+        // Sensors too slow for the frame. Both rings are slowed, so that
+        // the SAR keeps its bits and the pass stays balanced.
+        c_sensor = 6.5;
+        scale_rings(1.0);
+        scale_rings(85.0e3 / sensor_period(6.5));
+        convert(took);
+        expect_slow("slow sensor, SAR trial times out", 1, 0, took);
+
+        scale_rings(1.0);
+        scale_rings(105.0e3 / sensor_period(6.5));
+        convert(took);
+        expect_slow("slow sensor, 105 us period", 1, 0, took);
+
+        scale_rings(1.0);
+        scale_rings(63.0e3 / sensor_period(6.5));
+        convert(took);
+        expect_slow("slow sensor, pass times out", 5, 1, took);
+
+        model.stall_peak = 100;
+        convert(took);
+        expect_fault("slow sensor stops in the pass", FRAME, took);
+        model.stall_peak = 0;
+        scale_rings(1.0);
+
         // Faults, through the model's bench hooks
         c_sensor      = 4.0;
         model.shorted = 1'b1;
@@ -481,20 +546,49 @@ module riccap_ctrl_tb;
 
         model.stall_peak = 50;
         convert(took);
-        expect_fault("ring stops in delta-sigma", FRAME, took);
+        expect_fault("sensor stops in the pass", FRAME, took);
+
+        model.hook_run   = 3;
+        model.stall_peak = 2;
+        convert(took);
+        expect_fault("sensor stops in SAR trial 3", 35.0 * CLK_PERIOD, took);
         model.stall_peak = 0;
 
+        model.hook_run          = 1;
+        model.reference_stopped = 1'b1;
+        convert(took);
+        expect_fault("reference stopped in SAR trial 1", 15.0 * CLK_PERIOD, took);
+
+        model.hook_run = 0;
+        convert(took);
+        expect_fault("reference stopped in the pass", FRAME, took);
+        model.reference_stopped = 1'b0;
+
+        // Two extra sensor peaks after the reference slipped
+        c_sensor          = 6.5;
+        model.hook_run    = 1;
+        model.upset_peak  = 2;
+        model.upset_extra = 2;
+        convert(took);
+        expect_fault("both slips in SAR trial 1", 15.0 * CLK_PERIOD, took);
+        check(trials_both_slips == 1, $sformatf("both slips: %0d trials with both", trials_both_slips));
+        model.hook_run    = 0;
+        model.upset_peak  = 0;
+        model.upset_extra = 1;
+
+        c_sensor = 4.0;
         for (int peak = 24; peak <= 120; peak += 24) begin
             model.upset_peak  = peak;
-            model.upset_extra = 1'b1;
+            model.upset_extra = 1;
             convert(took);
             expect_fault($sformatf("extra sensor peak %0d at balance", peak), FRAME, took);
 
-            model.upset_extra = 1'b0;
+            model.upset_extra = 0;
             convert(took);
             expect_fault($sformatf("missing sensor peak %0d at balance", peak), FRAME, took);
         end
-        model.upset_peak = 0;
+        model.upset_peak  = 0;
+        model.upset_extra = 1;
 
         normal("after faults", 4.0);
 

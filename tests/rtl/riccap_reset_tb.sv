@@ -8,7 +8,7 @@ module riccap_reset_tb;
 
     localparam real CLK_PERIOD = 1.0e9 / 32768.0;      // ns
 
-    logic       clk, rst_n, start, test, pd_q, fire, slip_r, slip_s, ring_clk;
+    logic       clk, rst_n, start, test, pd_q, slip_r, slip_s, ring_clk, ring_clk_r;
 
     wire        busy, ready, range, fault, bitstream, bit_clk;
     wire  [4:0] code, dac_code;
@@ -58,7 +58,7 @@ module riccap_reset_tb;
     endfunction
 
     initial begin : sequence_of_phases
-        {clk, rst_n, start, test, pd_q, fire, slip_r, slip_s, ring_clk} = 'x;
+        {clk, rst_n, start, test, pd_q, slip_r, slip_s, ring_clk, ring_clk_r} = 'x;
 
         // Reset with every other input unknown
         #100 rst_n = 1'b0;
@@ -68,16 +68,16 @@ module riccap_reset_tb;
 
         // Reset with every other input random, x and z included
         for (int i = 0; i < 400; i++) begin
-            {clk, start, test, pd_q, fire, slip_r, slip_s, ring_clk} =
+            {clk, start, test, pd_q, slip_r, slip_s, ring_clk, ring_clk_r} =
                 {any_value(), any_value(), any_value(), any_value(),
-                 any_value(), any_value(), any_value()};
+                 any_value(), any_value(), any_value(), any_value()};
             #(CLK_PERIOD / 4.0);
             check_outputs(1'b1, "reset, inputs random");
         end
 
         // Released, core inputs unknown
         {clk, start, test} = 3'b000;
-        {pd_q, fire, slip_r, slip_s, ring_clk} = 'x;
+        {pd_q, slip_r, slip_s, ring_clk, ring_clk_r} = 'x;
         #(CLK_PERIOD);
         rst_n = 1'b1;
         for (int i = 0; i < 200; i++) begin
@@ -90,15 +90,16 @@ module riccap_reset_tb;
         for (int i = 0; i < 20000; i++) begin
             #(CLK_PERIOD / 8.0);
             if (i % 4 == 0) clk = ~clk;
-            {start, test, pd_q, fire, slip_r, slip_s} =
-                {bit_value(), bit_value(), bit_value(), bit_value(), bit_value(), bit_value()};
+            {start, test, pd_q, slip_r, slip_s} =
+                {bit_value(), bit_value(), bit_value(), bit_value(), bit_value()};
             if (i % 256 < 128) start = 1'b0;
-            ring_clk = bit_value();
+            ring_clk   = bit_value();
+            ring_clk_r = bit_value();
             check_outputs(1'b0, "released, inputs random");
         end
 
         // Reset again with every other input unknown
-        {clk, start, test, pd_q, fire, slip_r, slip_s, ring_clk} = 'x;
+        {clk, start, test, pd_q, slip_r, slip_s, ring_clk, ring_clk_r} = 'x;
         rst_n = 1'b0;
         #10 check_outputs(1'b1, "second reset, inputs x");
         #(5.0 * CLK_PERIOD);

@@ -20,7 +20,7 @@ module riccap_sndr_tb;
     int  conversions = 1000;
 
     logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       start = 1'b0;
     logic       test  = 1'b0;
 
@@ -28,26 +28,30 @@ module riccap_sndr_tb;
     logic [4:0] code, dac_code;
     logic [7:0] count;
     logic       en, sar, dsm, test_sel;
-    logic       pd_q, fire, slip_r, slip_s, ring_clk;
+    logic       pd_q, slip_r, slip_s, ring_clk, ring_clk_r;
     real        c_sensor;
 
     riccap_ctrl dut (.*);
 
     riccap_model core (
-        .en       (en),
-        .sar      (sar),
-        .dsm      (dsm),
-        .dac_code (dac_code),
-        .test_sel (test_sel),
-        .c_sensor (c_sensor),
-        .pd_q     (pd_q),
-        .fire     (fire),
-        .slip_r   (slip_r),
-        .slip_s   (slip_s),
-        .ring_clk (ring_clk)
+        .en         (en),
+        .sar        (sar),
+        .dsm        (dsm),
+        .dac_code   (dac_code),
+        .test_sel   (test_sel),
+        .c_sensor   (c_sensor),
+        .pd_q       (pd_q),
+        .slip_r     (slip_r),
+        .slip_s     (slip_s),
+        .ring_clk   (ring_clk),
+        .ring_clk_r (ring_clk_r)
     );
 
     always #(CLK_PERIOD / 2.0) clk = ~clk;
+
+    // Reset falls from unknown after time 0, so that every asynchronous
+    // reset sees an edge whatever the order of the first processes
+    initial #0.5 rst_n = 1'b0;
 
     // ------------------------------------------------------------
     // Sensor

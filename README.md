@@ -14,9 +14,10 @@ Supply Voltage Tolerant Capacitive Sensor Readout" (Section II).
 
     sensor ──TG┐                                          clk start rst_n test
     Ctest ───TG┴─ sensor ring ─┐                                 │
-                               ├─ phase detector ── pd_q, fire ─▶ riccap_ctrl ─▶ code count ready
-    Cbase + array + step ──TG── reference ring ─┘  slip_r, slip_s ▶     │        fault range bitstream
+                               ├─ phase detector ── pd_q ───────▶ riccap_ctrl ─▶ code count ready
+    Cbase + array + step ──TG── reference ring ─┘  slip_r, slip_s ▶    │         fault range bitstream
                                                    ring_clk ─────────▶ │
+                                                   ring_clk_r ───────▶ │
               ▲                                                        │
               └────────────────── code, sar, dsm, en ◀─────────────────┘
 
@@ -49,16 +50,16 @@ miss, or are not measured in CI, stand in `signoff/pending`.
 | noise | at most 0.7 fF | 0.137 fF (0.053 white, 0.127 flicker) | noise, slow at 70 C, a .noise estimate |
 | balance_psrr_mismatch | at most 0.75 % | 0.27 % worst of 30 samples | balance, tt, `--samples 30` |
 | balance_spread | at most 1.0 % | 0.75 % one sigma | balance, tt, `--samples 30` |
-| sndr | at least 38 dB | 38.6 dB tt, 39.1 dB slow, 40.5 dB fast, no conversion flagged | model, each corner |
+| sndr | at least 38 dB | 38.4 dB tt, 39.1 dB slow, 40.5 dB fast, no conversion flagged | model, each corner |
 | sndr_stretch | at least 42 dB (stretch) | not met, as sndr | model, each corner |
 | model_agreement | at most 0.02 | 0.0078 tt (4.050 pF: transistors code 15, count 64; model 15, 65, before its steps became capacitances), 0.0078 slow (4.587 pF: 15, 64 against 15, 65), 0 fast (3.548 pF: 15, 64 both) | agreement, each corner, outside CI |
-| logic_bench | 0 failures | 0 | logic, testbench around the model on the RTL and the gate netlist |
+| logic_bench | 0 failures | 0 in 13539 checks | logic, testbench around the model on the RTL and the gate netlist |
 | logic_reset | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
-| flow_setup_slack | at least 0 ns | 297 ns | flow, slow and fast corners with a 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.20 ns | flow, slow and fast corners with a 5 % derate |
+| flow_setup_slack | at least 0 ns | 297.34 ns | flow, slow and fast corners with a 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.17 ns | flow, slow and fast corners with a 5 % derate |
 | flow_violations | 0 | 0 | flow, routed block |
 
-The sndr row is met with the bench's fixed seed by 0.6 dB at tt. Before the
+The sndr row is met with the bench's fixed seed by 0.4 dB at tt. Before the
 model's last change other seeds gave down to 37.9 dB at tt, so the margin
 is thin (doc/notes/sndr-margin.md). The power figure takes the analog supply
 charge up to ready and, for the idle rest of the frame, the supply current
@@ -72,8 +73,9 @@ the valley count and the sensors outside the span.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | pd_unclocked | 0 | 0 tt, 0 slow, 0 fast | edges, each corner |
-| pd_dead_zone | at most 100 ns | 7.5 ns tt, 14.9 ns slow, 7.5 ns fast | edges, each corner |
-| pd_sar_margin | at least 2 ns | 1.9 us at each corner | edges, each corner |
+| pd_sar_errors | 0 | 0 at each corner | edges, each corner |
+| pd_sar_margin | at least 2 ns | 15.8 us tt, 1.89 us slow, 15.8 us fast | edges, each corner |
+| pd_dead_zone | at most 100 ns | 3.73 ns tt, 14.9 ns slow, 3.72 ns fast | edges, each corner |
 | pd_crossing_slip | 0 | 0 at each corner | edges, each corner |
 | pd_extra_peak, pd_missing_peak | 1 | 1 at each corner | edges, each corner |
 | startup_time | at most 60 us | 19.4 us tt, 36.0 us slow, 13.3 us fast | startup, each corner |
@@ -85,6 +87,14 @@ the valley count and the sensors outside the span.
 | span_far_above | range at count 128, or fault | range, count 128 (ready 1.17 ms after start) | span, tt, 8 pF |
 | span_shorted | fault, or range at count 0 | fault after the first SAR time-out (ready 0.37 ms after start) | span, tt, sensor shorted to vss |
 
+The edges bench judges eight SAR trials as the logic takes them at the third
+sensor valley. In four the third peaks lie 3.7 and 29.8 ns apart each way, in
+two a slip falls within the first three peaks each way, and two MSB trials
+take the slow corner's periods of a 1.5 and a 6.5 pF sensor against the
+code-16 reference. Trials whose third peaks lie under 20 ns apart may be
+decided either way. pd_sar_margin is the time for which pd_q, slip_r and
+slip_s have been steady at the third sensor valley.
+
 ## 2 Sources
 
 The tree holds one block a file.
@@ -94,10 +104,10 @@ The tree holds one block a file.
 | circuits/cco.sp | one ring: long-channel conversion inverter, charge and sense transmission gates for two loads, reset clamps, Schmitt trigger, loop inverters, enable NAND |
 | circuits/cap_dac.sp | reference load (1.5 pF base, 160 fF binary units, 80 fF SAR offset, 300 fF step) and the sensor-side replica branches |
 | circuits/ring_pair.sp | both rings, the array, the 4.0 pF test MIM and a replica on each sensor-ring load, whose step branch follows step_s |
-| circuits/phase_detector.sp | own transistor cells: third-peak SAR comparison, phase-frequency pair, delta-sigma decision and retiming flops for both rings, slip outputs |
+| circuits/phase_detector.sp | own transistor cells, 198 transistors: a phase generator on each ring, phase-frequency pair, decision flop on the sensor peak, slip flops, step-retiming flops for both rings |
 | circuits/riccap_core.sp | ring pair, phase detector and the kit buffers to and from the logic |
 | layout/ring_pair.tcl | Magic script that draws the ring pair from the kit's generators |
-| rtl/riccap_ctrl.sv | conversion control: FSM, SAR register, ring_clk-domain counters, slip and run-length checks, synchronisers, time-outs |
+| rtl/riccap_ctrl.sv | conversion control: FSM, SAR register, sensor valley counters on ring_clk, reference valley flag on ring_clk_r, slip and run-length checks, synchronisers, time-outs |
 | rtl/riccap_cosim.sv | riccap_ctrl wrapped for ngspice's d_cosim |
 | model/riccap_model.sv | real-number model of riccap_core, its parameters read from a file that the model bench writes |
 | flow/ | riccap_ctrl through the stock OpenROAD flow: configuration, constraints and the script that reports slack and violations |
@@ -124,7 +134,7 @@ conversion, run alone on an idle machine by `make`, took 27.7 CPU minutes
 | balance | deck, ring pair at each corner's 4.0 pF code and step weight, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 0.7 to 1.5 minutes on the schematic, 6 to 7 minutes on the extracted pair |
 | startup | deck, ring pair released from reset at the corner's 4.0 pF code | startup_us | 4 to 8 seconds |
 | restart | deck, ring pair at 6.5 pF and code 31 stopped at each ring's peak edge, levels after one clk period of reset | restart_residue_mv | 9 to 13 seconds |
-| edges | deck, phase detector driven by ring-like edges in both modes, with an extra and a missing peak | unclocked_changes, dead_zone_ns, sar_margin_ns, decision_delay_ns, slip figures | 5 minutes |
+| edges | deck, phase detector driven by ring-like edges: eight SAR trials judged as the logic takes them, delta-sigma runs through zero, an extra and a missing peak | unclocked_changes, dead_zone_ns, sar_errors, sar_margin_ns, decision_delay_ns, slip figures | 5 minutes |
 | noise | deck with .noise of the loaded conversion stage, white and 1/f parts referred apart | input_noise_ff | under 1 minute |
 | logic | command, self-checking testbench of riccap_ctrl around the model and reset test, each on the RTL and the gate netlist in Icarus | failures, reset_unknowns | 5 seconds |
 | flow | command, riccap_ctrl through the stock OpenROAD flow on two threads, timed at the slow and fast corners | setup_slack_ns, hold_slack_ns, violations | 4 minutes |

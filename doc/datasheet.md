@@ -22,9 +22,10 @@ replica of every array branch without its capacitor.
 
     sensor ──TG┐                                          clk start rst_n test
     Ctest ───TG┴─ sensor ring ─┐                                 │
-                               ├─ phase detector ── pd_q, fire ─▶ riccap_ctrl ─▶ code count ready
-    Cbase + array + step ──TG── reference ring ─┘  slip_r, slip_s ▶     │        fault range bitstream
+                               ├─ phase detector ── pd_q ───────▶ riccap_ctrl ─▶ code count ready
+    Cbase + array + step ──TG── reference ring ─┘  slip_r, slip_s ▶    │         fault range bitstream
                                                    ring_clk ─────────▶ │
+                                                   ring_clk_r ───────▶ │
               ▲                                                        │
               └────────────────── code, sar, dsm, en ◀─────────────────┘
 
@@ -45,8 +46,8 @@ synchronisers.
 | ready | output | new result held, until the next start |
 | code[4:0] | output | SAR code |
 | count[7:0] | output | ones in the 128 counted delta-sigma decisions, 0 to 128 |
-| range | output | the sensor lies outside the span, and count is clipped to the end it left by |
-| fault | output | no ring edge within its time-out, or a slip after decisions of both signs |
+| range | output | the sensor lies outside the span, and count is clipped to the end it left by (Section 3.4) |
+| fault | output | a ring stopped, slips of both rings in one SAR step, or a lost or extra ring edge in the delta-sigma pass (Section 3.4) |
 | bitstream, bit_clk | output | raw delta-sigma decision and its strobe, exactly the 128 counted decisions |
 
 ## 3 Operation
@@ -66,14 +67,34 @@ gain.
 
 A rising edge on start begins the SAR pass. Each of its five steps holds both
 rings in reset for one clk period with the trial code and the 80 fF SAR
-offset set, releases them together and waits for the phase detector's third
-peak comparison (fire). The decision is taken half a clk period after fire is
-seen. The delta-sigma pass then restarts both rings at the final code. At each
-sensor peak the phase detector decides whether the reference leads, and the
-step follows that decision at the reference's next valley. The first eight
-decisions are not counted, the next 128 are counted and strobed on
-bit_clk, and ready rises when the pass ends. The rings are stopped and their
-loads clamped to vss between conversions.
+offset set and then releases them together. At each sensor peak the phase
+detector takes pd_q, which is 1 if the reference holds a peak that no sensor
+peak has answered, and holds it for the sensor period, in SAR steps as in
+the delta-sigma pass. A second peak of one ring with no peak of the other
+between them sets slip_r or slip_s. The logic counts sensor valleys on
+ring_clk and takes pd_q, slip_r and slip_s at the third. The following table
+gives the SAR decision.
+
+| slip_r | slip_s | Trial bit |
+|---|---|---|
+| 1 | 0 | kept, the reference made its third peak first |
+| 0 | 1 | dropped |
+| 0 | 0 | kept if pd_q is 1 |
+| 1 | 1 | none, the conversion ends with fault |
+
+A SAR step or the delta-sigma pass ends only once the reference ring has
+also made a valley, seen on ring_clk_r, because an open sensor reaches its
+third valley before the reference's first. After the fifth SAR step the
+delta-sigma pass restarts both rings at the final code, and the 300 fF step
+follows each decision at the reference's next valley. The first eight decisions are not counted, the
+next 128 are counted and strobed on bit_clk, and ready rises when the pass
+ends. The rings are stopped and their loads clamped to vss between
+conversions.
+
+The ring-domain results reach clk through two-stage synchronisers, whose
+second stage runs on the falling clk edge. The ring-domain reset is released
+on the falling clk edge of each load period, while the rings are stopped, so
+the release cannot meet a ring edge.
 
 ### 3.3 Timing
 
@@ -90,14 +111,32 @@ the slower rings of the slow corner. Blank cells were not run.
 | TEST mode | 2.72 ms | 5.56 ms | 1.72 ms |
 
 A conversion must be started at most once per 10 ms frame. The SAR time-out
-is 9 clk periods a step and the delta-sigma time-out 266 periods, so the
-longest conversion ends within 9.8 ms.
+is 9 clk periods a step, so a third sensor valley is accepted up to 244 us
+after the release, against 220 us for the slowest in-span ring (55 us
+period). The delta-sigma time-out is 266 periods, and the longest conversion
+takes 320 clk periods (9.77 ms).
 
 ### 3.4 Out-of-span sensors and faults
 
 A sensor outside the span ends with range set and count at the end it left
-by, or with fault set. The following table gives the sensors that were
-converted outside the span.
+by, or with fault set. The following table gives the conditions that end a
+conversion early.
+
+| Condition | Result |
+|---|---|
+| SAR step with slip_r and slip_s both set | fault |
+| time-out with no reference valley seen | fault |
+| time-out with no sensor valley for 4 clk periods (122 us) | fault |
+| time-out while sensor valleys still arrive, a sensor too slow for the frame | range, code 31, count 128 |
+| slip_r in the delta-sigma pass, every decision before it 1 | range, count 128 |
+| slip_s in the delta-sigma pass, every decision before it 0 | range, count 0 |
+| any other slip in the delta-sigma pass | fault |
+| run of one sign longer than twice the longest earlier run of that sign plus two | fault |
+
+A lost or extra ring edge moves the phase by a whole period. The last two
+rows catch it, since the loop often pulls the phase back with no slip.
+
+The following table gives the sensors that were converted outside the span.
 
 | Sensor | Result | Run |
 |---|---|---|
@@ -145,13 +184,13 @@ its figure at each corner.
 | ring_startup | at most 60 us | 19.4 us | 36.0 us | 13.3 us | schematic, balance |
 | noise | at most 0.7 fF | | 0.137 fF at 70 C | | schematic, noise (.noise estimate) |
 | power, 4.0 pF | at most 1.5 uW | 0.75 uW | | | schematic, conversion at 1.8 V |
-| sndr | at least 38 dB | 38.6 dB | 39.1 dB | 40.5 dB | model |
-| sndr_stretch | at least 42 dB | 38.6 dB | 39.1 dB | 40.5 dB | model, not met |
+| sndr | at least 38 dB | 38.4 dB | 39.1 dB | 40.5 dB | model |
+| sndr_stretch | at least 42 dB | 38.4 dB | 39.1 dB | 40.5 dB | model, not met |
 | model_agreement | at most 0.02 | 0.0078 | 0.0078 | 0 | schematic and model, agreement |
-| logic_bench | 0 failures | 0 | | | logic testbench around the model |
+| logic_bench | 0 failures | 0 in 13539 checks | | | logic testbench around the model, RTL and gate netlist |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gate netlist |
-| flow_setup_slack | at least 0 ns | 297 ns | | | OpenROAD, slow and fast corners, 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.20 ns | | | OpenROAD, slow and fast corners, 5 % derate |
+| flow_setup_slack | at least 0 ns | 297.34 ns | | | OpenROAD, slow and fast corners, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.17 ns | | | OpenROAD, slow and fast corners, 5 % derate |
 | flow_violations | 0 | 0 | | | OpenROAD, routed block |
 
 Power at the fast corner, outside the
@@ -237,10 +276,14 @@ load at the reference's valley edge, and the replica's share of it to the
 sensor load at the sensor's own valley edge, so its weight follows each
 ring's slope. The white part of the jitter is drawn every period and the
 flicker part once per delta-sigma pass, from a seeded generator. The phase
-detector keeps its whole-period range, its dead zone and its slip outputs.
+detector is the phase-frequency pair with its whole-period range and its
+dead zone, and pd_q takes the pair's state just after every sensor peak in
+SAR steps and in the pass alike. A second unanswered peak of either ring
+sets its slip output.
 
-The model has the core's ports to riccap_ctrl and one more input, c_sensor, a
-real in pF that may move during a conversion. Its parameters are read from a
+The model has the core's ports to riccap_ctrl (outputs pd_q, slip_r, slip_s,
+ring_clk and ring_clk_r) and one more input, c_sensor, a real in pF that may
+move during a conversion. Its parameters are read from a
 text file of name and value lines given by the plusarg +riccap_params=FILE.
 Without it the model takes typical placeholders. The model bench writes that
 file at each corner into its run folder from simulations of the ring pair
@@ -271,6 +314,20 @@ wrote.
 | dead_zone_ns | 7.45 | 14.9 | 7.45 |
 | jitter_white_ppm | 77.12 | 79.92 | 80.43 |
 | jitter_flicker_ppm | 16.38 | 20.63 | 13.71 |
+
+A testbench can also write the variables below, for disturbances that no
+parameter covers. The stall, the upset and the stopped reference act in one
+run of each conversion, chosen by hook_run.
+
+| Variable | Default | Effect |
+|---|---|---|
+| hook_run | 0 | run the hooks act in, 0 for the delta-sigma pass or 1 to 5 for a SAR step |
+| stall_peak | 0 | the sensor ring stops after this peak (0 never) |
+| upset_peak | 0 | the sensor peak that is disturbed at the phase-frequency pair (0 never) |
+| upset_extra | 1 | extra peaks that reach the pair after upset_peak, a quarter period after it and then an eighth apart (0 hides upset_peak from the pair) |
+| reference_stopped | 0 | the reference ring never runs |
+| shorted | 0 | the sensor ring never runs, in every run |
+| idle_level | 1 | level of ring_clk and ring_clk_r while en is low |
 
 With its jitter off, the model gives the transistors' flag at all 63
 transistor points of the transfer curve (range at 1.5 pF at tt and slow and

@@ -121,6 +121,89 @@ comes near the fivefold saving needed.
    wall time as the circuit stands, and about 60 minutes at twice the
    present speed.
 
+5. Why a code model adds the points. ngspice tightens its truncation error
+   test whenever the deck holds an XSPICE instance. In ngspice's source,
+   INPpas2 (inppas2.c) sets the circuit flag CKTadevFlag for every A card,
+   and CKTdoJob (cktdojob.c) then lowers any trtol above 1 to 1 before the
+   analysis runs and prints "Reducing trtol to 1 for xspice 'A' devices". If
+   the front-end variable xtrtol is set, its value is used in place of 1.
+   The flag does not depend on the model or on what it connects to, so a
+   lone d_pullup has the full effect and the bridge delays, `minbreak`,
+   `convstep` and `convabsstep` have none. A `.option trtol=7` in the deck
+   is lowered in the same way. At second order the step that CKTterr allows
+   grows with the square root of trtol, so a step limited by truncation
+   error is 2.6 times shorter at trtol 1 than at the default of 7.
+
+   ngspice 45 prints that line here, and the option listings (`option`
+   after the transient) of two decks that differ only in a d_pullup differ
+   in one value, trtol 7 against 1. The ring pair without any code model
+   but with `.option trtol=1` gave the same points, rejections, iterations
+   and ratio, to every printed digit, as the run with the d_pullup, so
+   trtol is the whole effect.
+
+   The ring pair was run alone at the typical corner (code 15 tied, 4.0 pF,
+   en after 1 us, step off, `method=gear klu`) for 170 us, the shortest run
+   that holds eight periods after the third peak. Each ratio is compared
+   with the run at reltol=1e-5 and a 10 ns ceiling (1.018881, the same
+   within 3e-7 with and without the d_pullup). Three runs shared the cores,
+   so the CPU times compare only roughly.
+
+| Ring pair, 170 us                | Ceiling | Accepted | Rejected | Iterations | CPU  | Ratio error |
+|----------------------------------|---------|----------|----------|------------|------|-------------|
+| no code model (trtol 7)          | 20 ns   | 9222     | 409      | 34266      | 22 s | -0.114 %    |
+| no code model (trtol 7)          | 40 ns   | 5065     | 463      | 27878      | 18 s | +0.072 %    |
+| d_pullup (trtol 1)               | 20 ns   | 11577    | 1584     | 43320      | 24 s | -0.006 %    |
+| d_pullup (trtol 1)               | 40 ns   | 6891     | 1261     | 31104      | 21 s | +0.054 %    |
+| d_pullup, `.option xtrtol=7`     | 20 ns   | 9222     | 409      | 34266      | 28 s | -0.114 %    |
+| d_pullup, `.option xtrtol=7`     | 40 ns   | 5065     | 463      | 27878      | 25 s | +0.072 %    |
+| d_pullup, `.option xtrtol=2`     | 20 ns   | 10135    | 865      | 35305      | 23 s | -0.008 %    |
+| d_pullup, `.option xtrtol=2`     | 40 ns   | 5825     | 751      | 26650      | 23 s | -0.021 %    |
+| d_pullup, `.option xtrtol=3`     | 20 ns   | 9714     | 647      | 33799      | 26 s | +0.007 %    |
+| d_pullup, `.option xtrtol=3`     | 40 ns   | 5595     | 690      | 27834      | 23 s | -0.077 %    |
+| d_pullup, `.option chgtol=1e-13` | 20 ns   | 9929     | 746      | 38563      | 25 s | -0.043 %    |
+| d_pullup, `.option chgtol=1e-13` | 40 ns   | 5477     | 616      | 25591      | 24 s | +0.133 %    |
+
+   One eight-period figure can land near the reference by chance, so the
+   same decks were run for 250 us and the ratio taken over the seven
+   eight-period windows that start at the third to the ninth peak. The
+   largest error of the seven is given below.
+
+| Deck                     | 20 ns    | 40 ns    |
+|--------------------------|----------|----------|
+| trtol 1 (code model)     | 0.006 %  | 0.088 %  |
+| `.option xtrtol=2`       | 0.027 %  | 0.088 %  |
+| `.option xtrtol=3`       | 0.043 %  | 0.077 %  |
+| trtol 7 (`xtrtol=7`)     | 0.114 %  | 0.081 %  |
+
+   The core probe of attempt 4 (the 466-transistor detector, delta-sigma
+   pass at code 15, 150 us, a lone d_pullup in every run) gave the saving
+   on the real circuit. The first three rows ran at once on the same load.
+
+| Core, 150 us, 20 ns              | Accepted | Rejected | Iterations | CPU   |
+|----------------------------------|----------|----------|------------|-------|
+| trtol 1, as the bench runs       | 14275    | 3232     | 59678      | 125 s |
+| `.option xtrtol=2`               | 12350    | 2332     | 54377      | 114 s |
+| `.option xtrtol=7`               | 9481     | 1028     | 44628      | 83 s  |
+| `.option chgtol=1e-13`           | 10327    | 1283     | 47093      | 113 s |
+
+   After the first 5 us the trtol 1 run took 5951 steps below 1 ns and the
+   xtrtol=7 run 1451, and half against three quarters of the steps sat at
+   the ceiling. The extra points follow the fast edges of the detector and
+   the buffers, and the ring turn-arounds.
+
+   `.option xtrtol=7` restores the stepping of a deck without code models
+   exactly and saves a third of the core's time, but the ratio then moves
+   by 0.05 to 0.11 %, two to four and a half fF at 4.0 pF, more than a
+   third of a count. At the 20 ns ceiling trtol 1 holds every window within
+   0.006 %, so the extra points pay for the accuracy that the reading needs,
+   and the conversion keeps them. `xtrtol=2` saves about a tenth while
+   staying within 0.027 %, too close to the budget to be worth it. A larger
+   chgtol is no substitute, since the turn-arounds also depend on small
+   charges (1e-13 moved the ratio by 0.043 % at 20 ns and 1e-12 by 0.11 %).
+   At trtol 1 the 40 ns ceiling moved the ratio at code 15 by up to 0.088 %,
+   although it looked as close as 20 ns near balance, so the ceiling stays
+   at 20 ns and the 15 % saving expected from 40 ns does not hold.
+
 ## On an idle machine
 
 The typical 4.0 pF conversion run alone on the machine (`make`, under
