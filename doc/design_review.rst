@@ -249,6 +249,80 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - medium
      - The strobes sum to count whenever range is clear.
      - logic testbench (7.0 pF and 8 pF cases).
+   * - 28
+     - A whole conversion took 27.7 CPU minutes alone, so CI stopped every
+       conversion after five minutes and no conversion row was judged in CI.
+     - high
+     - The detector keeps the phase-frequency pair, the decision flop, the
+       two slip flops and the two retiming flops (198 transistors, 466
+       before), and the logic counts sensor valleys and takes pd_q and the
+       slips at the third valley of a SAR trial. CI runs every conversion to
+       its end.
+     - CI, every conversion row measured at every corner it names; the
+       README's idle CPU time of ``make``; ``conversion_cpu`` in
+       ``signoff/pending``.
+   * - 29
+     - The conversion rows run on a ring pair with no wiring at all.
+     - medium
+     - An own check on the extracted pair states the wiring's imbalance on
+       the sensor node.
+     - *open*, ``riccap_extracted_pair`` in ``signoff/pending``.
+   * - 30
+     - sndr holds at 38 dB by its seed.
+     - medium
+     - The figure over ten seeds at each corner, and a defined start phase
+       where a seed misses.
+     - *open*; sndr with the bench's seed 38.4 dB tt, 39.0 dB slow, 40.4 dB
+       fast.
+   * - 31
+     - Power holds at typical only. The fast corner draws 1.85 uW.
+     - low
+     - None needed by the row, which the specification states at typical.
+       The datasheet gives each corner.
+     - conversion bench at 4.0 pF, fast (1.85 uW, outside CI).
+   * - 32
+     - Seven static flops of the landed kind and their phase generators come
+       to about 270 transistors, and the conversion would stay over budget.
+     - high
+     - Each keeper is one unclocked inverter of 16 um devices, only the
+       pair's flops keep storage clamps, and ring_clk and ring_clk_r are the
+       phase generators' own valley nets. The 40 ns ceiling and the code
+       models' trtol were measured and not kept
+       (doc/notes/conversion-cpu.md, attempts 5 and 6).
+     - edges bench at every corner, 40 ns ceiling: ``pd_unclocked`` 0,
+       ``pd_sar_errors`` 0; ``conversion_cpu`` in ``signoff/pending``.
+   * - 33
+     - The stand-in check for the extraction would measure the test node,
+       which TEST mode switches in place of the sensor node.
+     - high
+     - The check runs in sensor mode at 2.0 and 5.0 pF.
+     - *open*, ``riccap_extracted_pair`` in ``signoff/pending``.
+   * - 34
+     - The same count at ten times tighter tolerances fails correct runs,
+       since the defaults move the period ratio by a third to a half of a
+       count.
+     - medium
+     - The tight run must give the same reading within one count and the
+       same code, or a code that the redundancy makes the same reading.
+     - conversion at 4.0 pF at each corner, default and tight
+       (doc/notes/conversion-tolerance-check.md).
+   * - 35
+     - At the slow corner a sensor above about 7.1 pF times out and ends
+       in fault, which says shorted or stuck.
+     - medium
+     - A time-out while sensor valleys still arrive ends with range, code 31
+       and count 128. Fault needs 4 clk periods (122 us) with no sensor
+       valley.
+     - logic testbench (SAR time-outs at 85 and 105 us periods, a pass
+       time-out at 63 us, sensors that stop in a trial and in the pass).
+   * - 36
+     - A stopped reference ring reads as an open sensor.
+     - low
+     - ring_clk_r reaches the logic, and a trial or pass ends only once the
+       reference has made a valley, because an open sensor reaches its third
+       valley before a slow reference's first. A time-out with no reference
+       valley ends with fault.
+     - logic testbench (reference stopped in a SAR trial and in the pass).
 
 3 Second reading of the plan
 ============================

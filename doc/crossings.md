@@ -6,8 +6,8 @@ reads "no figure" is a run that printed none; its log is in build/crossings.
 
 | Corner | Process | Supply | Temp | R, C | startup_us | ratio_pct | psrr_pct | unclocked_changes | dead_zone_ns | crossing_slip | sar_errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.6 V | 70 C | high, high | 32.266 | 99.904 | 0.004204 | 0 | 14.9016 | 0 | 0 |
-| ff_cold | ff | 1.95 V | 0 C | low, low | 13.435 | 99.84 | 0.010316 | 0 | 7.4523 | 0 | 0 |
-| ff_hot_low | ff | 1.6 V | 70 C | low, low | 25.088 | 99.85 | 0.010616 | 0 | 7.45046 | 0 | 0 |
-| ss_passive_low | ss | 1.6 V | 0 C | low, low | 36.545 | 99.843 | 0.0029046 | 0 | 14.9009 | 0 | 0 |
-| ff_passive_high | ff | 1.95 V | 70 C | high, high | 13.258 | 99.901 | 0.002002 | 0 | 7.45082 | 0 | 0 |
+| ss_hot | ss | 1.6 V | 70 C | high, high | 32.068 | 99.922 | 0.0041032 | 0 | 14.901 | 0 | 0 |
+| ff_cold | ff | 1.95 V | 0 C | low, low | 13.337 | 99.87 | 0.011615 | 0 | 3.7259 | 0 | 0 |
+| ff_hot_low | ff | 1.6 V | 70 C | low, low | 24.887 | 99.888 | 0.029133 | 0 | 14.901 | 0 | 0 |
+| ss_passive_low | ss | 1.6 V | 0 C | low, low | 36.222 | 99.882 | 0.0054064 | 0 | 14.901 | 0 | 0 |
+| ff_passive_high | ff | 1.95 V | 70 C | high, high | 13.2 | 99.923 | 0.0011008 | 0 | 3.725 | 0 | 0 |

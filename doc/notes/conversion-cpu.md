@@ -204,6 +204,72 @@ comes near the fivefold saving needed.
    although it looked as close as 20 ns near balance, so the ceiling stays
    at 20 ns and the 15 % saving expected from 40 ns does not hold.
 
+6. `bypass=1` in the conversion's own mode. The ring pair was run at each
+   corner with the kit's corner files as signoff includes them, the corner's
+   4.0 pF balance code tied (15 at tt, 12 at the slow and 18 at the fast
+   corner), the step off, a lone d_pullup in the deck (so trtol 1) and
+   `method=gear klu`. Every rising peak edge was taken at half the supply.
+   The slow run lasted 540 us and the others 250 us, so that every run holds
+   the seven eight-period windows that start at the third to the ninth peak.
+   The reference ran at reltol=1e-5 with a 10 ns ceiling. At the fast corner
+   it agreed within 0.0008 % with a run at reltol=1e-6 and a 5 ns ceiling.
+
+   The largest error of the seven windows against the reference, and the
+   mean change of each ring's period with bypass, are given below.
+
+| Corner | Reference ratio | Default, 20 ns | Bypass, 20 ns | Bypass, period change (sensor, reference) |
+|--------|-----------------|----------------|---------------|-------------------------------------------|
+| tt     | 1.018881        | -0.006 %       | +0.012 %      | +0.38 %, +0.38 %                          |
+| slow   | 1.026091        | -0.011 %       | -0.255 %      | +1.45 %, +1.69 %                          |
+| fast   | 1.029927        | +0.122 %       | +0.202 %      | +0.02 %, -0.09 %                          |
+
+   Bypass made every period of both rings longer at tt (48 to 61 ns against
+   the reference) and at the slow corner (405 to 511 ns). At tt the two
+   rings lengthen alike, so the ratio holds. At the slow corner they do not,
+   and the ratio moves by 0.21 to 0.26 % in every window, about 10 fF at
+   4.0 pF. No single period stood apart from the rest of its run as a missed
+   or late Schmitt trip would. The largest distance of one period from the
+   median of its run was 8 ns at tt, 28 ns at the slow corner (a slow drift
+   over the run) and 21 ns at the fast corner, where the default run
+   scatters by 17 ns as well.
+
+   The deck's own setting misses the budget at the fast corner too. Its
+   first window is 0.122 % high and the seventh 0.010 % low, and the ratio
+   over 25 periods from the third peak is 0.040 % high. Its periods come out
+   6 to 36 ns short of the reference.
+
+   Bypass left the points as they were (within 1 %) and cut the CPU time of
+   the ring pair by 26 to 28 %. The default and bypass runs of each corner
+   ran at once on the same load.
+
+| Ring pair    | Accepted, default | Accepted, bypass | CPU, default | CPU, bypass |
+|--------------|-------------------|------------------|--------------|-------------|
+| tt, 250 us   | 17204             | 17162            | 31 s         | 23 s        |
+| slow, 540 us | 31640             | 31677            | 40 s         | 29 s        |
+| fast, 250 us | 19054             | 19239            | 40 s         | 29 s        |
+
+   The core probe of attempt 4 was run again with the present detector (tt,
+   delta-sigma pass at code 15, 4.0 pF, 150 us, 20 ns, a lone d_pullup), both
+   runs at once on the same load.
+
+| Core, 150 us, 20 ns        | Accepted | Rejected | Iterations | CPU  |
+|----------------------------|----------|----------|------------|------|
+| trtol 1, as the bench runs | 14074    | 3140     | 56268      | 73 s |
+| `bypass=1`                 | 14110    | 3188     | 57131      | 53 s |
+
+   In the core, too, bypass moved every ring edge about 65 ns a period later,
+   0.75 us by the end of the run. The four detector decisions came at the
+   same peaks, 0.42 to 0.68 us later.
+
+   Bypass is not used. It saves a little over a quarter of the time, but
+   it lengthens the ring periods, by 1.5 to 1.7 % at the slow corner, and
+   by a different amount in each ring away from the typical corner. The
+   ratio then moves by 0.26 % at the slow and 0.20 % at the fast corner,
+   six to eight times the budget of 0.03 %. The typical corner hides the
+   error because both rings lengthen alike there. No trip was missed in
+   these runs, so the reason differs from attempt 2, and the outcome is
+   the same.
+
 ## On an idle machine
 
 The typical 4.0 pF conversion run alone on the machine (`make`, under
