@@ -270,6 +270,23 @@ comes near the fivefold saving needed.
    these runs, so the reason differs from attempt 2, and the outcome is
    the same.
 
+7. The detector without counters. The third-peak counters, the SAR
+   decision flop, fire and the output multiplexer left the detector, and
+   the logic counts sensor valleys instead. Seven static flops remain, each
+   keeper one unclocked inverter of long devices, and only the pair's flops
+   keep storage clamps, so the detector holds 198 transistors against 466.
+   The core probe of attempt 6 (150 us of the delta-sigma pass at tt) took
+   73 CPU seconds against 125 for the landed detector in attempt 5, each run
+   beside two others. Whole conversions at 4.0 pF, with seven to nine
+   simulations on the eight cores, gave the same code and count as the
+   landed detector at every corner.
+
+| Corner | Code, count | Error   | CPU (user) | Ready after start |
+|--------|-------------|---------|------------|-------------------|
+| tt     | 15, 42      | -1.33 fF | 1085 s    | 2.69 ms           |
+| slow   | 12, 49      | +0.85 fF | 1293 s    | 5.10 ms           |
+| fast   | 18, 81      | +1.38 fF | 1058 s    | 1.93 ms           |
+
 ## On an idle machine
 
 The typical 4.0 pF conversion run alone on the machine (`make`, under
