@@ -204,15 +204,10 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        that stops when ready rises. The balance bench stops by count of
        periods, and its step-on run after one period, and the planted fault
        aims at a short start-up bench. Bypass and longer step ceilings were
-       tried and not kept. A conversion still takes 48 to 75 CPU minutes at
-       the typical corner on an earlier machine and 31 to 46 CPU minutes on
-       this one with eight runs sharing it, and 27.7 CPU minutes alone on an
-       idle machine, so CI stops conversions after five minutes. Ten times
-       tighter tolerances give the same code and count at tt and slow and
-       one count less at fast.
-     - README bench table; ``conversion_cpu`` and ``conversion_tolerance`` in
-       ``signoff/pending``; doc/notes/conversion-tolerance-check.md; CI took
-       28 minutes on 8 cores in a clean clone.
+       tried and not kept. The detector without counters (finding 28) took
+       a conversion from 27.7 CPU minutes alone to the figure in the README.
+     - README bench table; ``conversion_cpu`` in ``signoff/pending``;
+       doc/notes/conversion-cpu.md.
    * - 23
      - With a whole-period detector one lost or extra peak shifts the count
        by tens, or reads as range.
@@ -304,8 +299,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - medium
      - The tight run must give the same reading within one count and the
        same code, or a code that the redundancy makes the same reading.
-     - conversion at 4.0 pF at each corner, default and tight
-       (doc/notes/conversion-tolerance-check.md).
+     - conversion at 4.0 pF at each corner, default and tight: same code
+       and count at tt and slow, one count less at fast (18 and 80 against
+       18 and 81), doc/notes/conversion-tolerance-check.md.
    * - 35
      - At the slow corner a sensor above about 7.1 pF times out and ends
        in fault, which says shorted or stuck.
