@@ -143,11 +143,11 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - fire reached the logic through two buffers while the decision passed a
        flop and a multiplexer, so a clk edge between them kept a stale bit.
      - high
-     - fire is taken on the sensor valley after the third peak, microseconds
-       after the decision, and the logic takes pd_q on the falling clk edge
-       after it first sees fire.
-     - edges bench, ``pd_sar_margin``; logic testbench cases with fire 2 ns
-       before and 1 ns after a clk edge, and pd_q 1 ns after fire.
+     - fire is gone (finding 28). The logic takes pd_q and the slips in the
+       ring_clk domain at the third sensor valley, half a period after pd_q
+       settled, and passes the result to clk through a synchronizer.
+     - edges bench, ``pd_sar_margin`` (1.89 us at slow); logic testbench
+       cases with the third valley 2 ns before to 1 ns after a clk edge.
    * - 15
      - The count clipped by a majority of the decisions before the slip, so
        7.0 pF clipped to 0.
@@ -193,9 +193,9 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
      - The stand-in core of the logic testbench set pd_q before fire, never
        folded back and started a period early, so faults 14 and 15 passed.
      - medium
-     - The stand-in has the phase-frequency detector, fire at the valley after
-       the third peak, pd_q a set time before or after fire, and the first
-       peak 1.5 periods after en.
+     - The real-number model stands in, with the phase-frequency detector,
+       pd_q a set delay after each sensor peak, the slips and the first peak
+       1.5 periods after en.
      - logic testbench.
    * - 22
      - A whole conversion took over 54 CPU minutes, and CI took 7219 s.

@@ -29,43 +29,46 @@ on every device, simulated with `signoff sim signoff/riccap.toml BENCH
 its run says otherwise. The ring pair is drawn and extracted (section 5).
 ring_pair_psrr is judged on the extraction and the other rows on the
 schematic, which carries no wire loads now that the layout supplies them.
-The whole conversions were run to their end outside CI, on a copy of the
-configuration without CI's five-minute stop (`make` does the same), and for
-each one the logic dump was read: 128 strobes on bit_clk whose ones sum to
-count, the bench's own count of pd_q at the sensor valley edges equal to
-count, no slip in the delta-sigma pass and steady ring_clk periods. Model
-figures come from the model bench at each corner (section 3). Rows that
-miss, or are not measured in CI, stand in `signoff/pending`.
+The figures below are those of one CI run in a clean clone (68 minutes on 8
+cores), which ran every whole conversion to its end. For each of its
+conversions the logic dump and the raw file were read: 128 strobes on
+bit_clk whose ones sum to count, the bench's own count of pd_q at the sensor
+valley edges equal to count, no slip in the delta-sigma pass, full swings on
+both rings, pd_q changing only within 50 ns after a sensor peak, and steady
+ring periods. Model figures come from the model bench at each corner
+(section 3). Items that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical | within 40 fF | -1.3 fF (code 15, count 42, ready 2.72 ms after start) | conversion, tt, 4.0 pF |
-| reading_accuracy | within 9 fF | tt: +0.3 fF at 2.0 pF (code 2, count 77), -1.4 fF at 5.0 pF (code 21, count 59); slow: -1.1 fF at 2.0 pF (code 1, count 50), +2.2 fF at 5.0 pF (code 17, count 83); fast: +0.3 fF at 2.0 pF (code 4, count 57), +1.9 fF at 5.0 pF (code 25, count 93) | conversion, each corner, 2.0 and 5.0 pF |
+| function_typical | within 40 fF | -1.3 fF (code 15, count 42, ready 2.69 ms after start) | conversion, tt, 4.0 pF |
+| reading_accuracy | within 9 fF | tt: +0.3 fF at 2.0 pF (code 2, count 77), -1.4 fF at 5.0 pF (code 21, count 59); slow: -1.1 fF at 2.0 pF (code 1, count 50), +2.2 fF at 5.0 pF (code 17, count 83); fast: -1.7 fF at 2.0 pF (code 4, count 56), +1.9 fF at 5.0 pF (code 25, count 93) | conversion, each corner, 2.0 and 5.0 pF |
 | function_range | within 58 fF | -1.2 fF tt (code 26, count 59), -0.6 fF slow (code 22, count 40), -0.6 fF fast (code 31, count 74) | conversion, each corner, 5.8 pF |
 | test_reading | within 3 % | +0.031 % tt (code 15, count 43), -0.053 % slow (code 14, count 98), +0.005 % fast (code 15, count 55) | conversion, each corner, TEST mode |
-| power | at most 1.5 uW | 0.75 uW (0.47 analog, 0.28 logic) | conversion, tt, 4.0 pF |
+| power | at most 1.5 uW | 0.77 uW (0.44 analog, 0.33 logic) | conversion, tt, 4.0 pF |
 | balance_psrr | at most 0.75 % | 0.0030 % tt, 0.0033 % slow, 0.029 % fast | balance, each corner |
 | ring_pair_psrr | at most 0.75 % | 0.141 % tt, 0.125 % slow, 0.147 % fast | balance, each corner, drawn and extracted pair, `signoff run signoff/ring_pair.toml` |
 | ring_startup | at most 60 us | 19.4 us tt, 36.0 us slow, 13.3 us fast | balance, each corner |
 | noise | at most 0.7 fF | 0.137 fF (0.053 white, 0.127 flicker) | noise, slow at 70 C, a .noise estimate |
 | balance_psrr_mismatch | at most 0.75 % | 0.27 % worst of 30 samples | balance, tt, `--samples 30` |
 | balance_spread | at most 1.0 % | 0.75 % one sigma | balance, tt, `--samples 30` |
-| sndr | at least 38 dB | 38.4 dB tt, 39.1 dB slow, 40.5 dB fast, no conversion flagged | model, each corner |
+| sndr | at least 38 dB | 38.4 dB tt, 39.0 dB slow, 40.4 dB fast, no conversion flagged | model, each corner |
 | sndr_stretch | at least 42 dB (stretch) | not met, as sndr | model, each corner |
-| model_agreement | at most 0.02 | 0.0078 tt (4.050 pF: transistors code 15, count 64; model 15, 65, before its steps became capacitances), 0.0078 slow (4.587 pF: 15, 64 against 15, 65), 0 fast (3.548 pF: 15, 64 both) | agreement, each corner, outside CI |
+| model_agreement | at most 0.02 | 0.0078 tt (4.050 pF: transistors code 15, count 64; model 15, 65), 0.0078 slow (4.587 pF: 15, 64 against 15, 65), 0 fast (3.548 pF: 15, 64 both) | agreement, each corner |
 | logic_bench | 0 failures | 0 in 13539 checks | logic, testbench around the model on the RTL and the gate netlist |
 | logic_reset | 0 unknown outputs | 0 | logic (RTL and gate netlist) |
 | flow_setup_slack | at least 0 ns | 297.34 ns | flow, slow and fast corners with a 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.17 ns | flow, slow and fast corners with a 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.15 ns | flow, slow and fast corners with a 5 % derate |
 | flow_violations | 0 | 0 | flow, routed block |
 
-The sndr row is met with the bench's fixed seed by 0.4 dB at tt. Before the
-model's last change other seeds gave down to 37.9 dB at tt, so the margin
-is thin (doc/notes/sndr-margin.md). The power figure takes the analog supply
-charge up to ready and, for the idle rest of the frame, the supply current
-of the clk period before start. The logic's share is OpenSTA's average over
-the run up to ready, which bounds it from above. At the fast corner, outside
-the row's conditions, the same conversion takes 1.7 to 1.9 uW.
+The sndr row is met with the bench's fixed seed by 0.4 dB at tt. An earlier
+model gave down to 37.9 dB at tt with other seeds, so the margin is thin
+(doc/notes/sndr-margin.md), and the present model has not been run over
+seeds. The power figure takes the analog supply charge up to ready and, for
+the idle rest of the frame, the supply current of the clk period before
+start. The logic's share is OpenSTA's average over the run up to ready,
+which bounds it from above. Outside the row's conditions the conversions of
+the same CI run take 0.54 to 0.68 uW at the slow corner and 1.72 to
+1.93 uW at the fast corner (2.0 to 5.8 pF).
 
 The project's own rows hold the phase detector, the start-up and restart,
 the valley count and the sensors outside the span.
@@ -80,11 +83,11 @@ the valley count and the sensors outside the span.
 | pd_extra_peak, pd_missing_peak | 1 | 1 at each corner | edges, each corner |
 | startup_time | at most 60 us | 19.4 us tt, 36.0 us slow, 13.3 us fast | startup, each corner |
 | sar_restart | at most 1 mV | 2.0e-5 mV tt, 2.1e-5 mV slow, 2.2e-5 mV fast | restart, each corner |
-| valley_count | 0 | 0 in every whole conversion above | conversion, each corner (outside CI) |
-| span_open | range at count 0, or fault | range, count 0 (ready 0.65 ms after start) | span, tt, 0.2 pF, `signoff run signoff/span.toml` |
-| span_below | range at count 0, or fault | range, count 0 (ready 0.68 ms after start) | span, tt, 1.0 pF |
-| span_above | range at count 128, or fault | range, count 128 (slip_r after 30 decisions, ready 1.81 ms after start) | span, tt, 7.0 pF |
-| span_far_above | range at count 128, or fault | range, count 128 (ready 1.17 ms after start) | span, tt, 8 pF |
+| valley_count | 0 | 0 in every whole conversion above | conversion, each corner, 2.0 and 5.0 pF |
+| span_open | range at count 0, or fault | range, count 0 (slip_s in the pass, ready 0.62 ms after start) | span, tt, 0.2 pF, `signoff run signoff/span.toml` |
+| span_below | range at count 0, or fault | range, count 0 (slip_s in the pass, ready 0.65 ms after start) | span, tt, 1.0 pF |
+| span_above | range at count 128, or fault | range, code 31, count 128 (slip_r after 30 counted decisions, ready 1.78 ms after start) | span, tt, 7.0 pF |
+| span_far_above | range at count 128, or fault | range, code 31, count 128 (slip_r in the pass, ready 1.14 ms after start) | span, tt, 8 pF |
 | span_shorted | fault, or range at count 0 | fault after the first SAR time-out (ready 0.37 ms after start) | span, tt, sensor shorted to vss |
 
 The edges bench judges eight SAR trials as the logic takes them at the third
@@ -120,16 +123,17 @@ The tree holds one block a file.
 ## 3 Benches
 
 The benches below are run by sign-off at every corner that their rows name.
-CPU times were taken with /usr/bin/time while seven to nine runs shared the
-eight cores. A run's CPU time grows with the load: the typical 4.0 pF
-conversion, run alone on an idle machine by `make`, took 27.7 CPU minutes
-(doc/notes/conversion-cpu.md).
+Each simulation runs on one thread. The times of the conversion, span and
+agreement benches are those of the CI run of section 1, where seven to ten
+runs shared the eight cores. The others were taken with /usr/bin/time under
+a similar load. A run's time grows with the load (section 4 gives the
+typical conversion on an idle machine).
 
 | Bench | Kind | Prints | CPU time |
 |---|---|---|---|
-| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, valley_mismatch, flag_below, flag_above | 31 to 37 minutes at tt and fast, 34 to 46 minutes at slow |
-| span | the conversion deck for the sensors outside the span, in signoff/span.toml | flag_below, flag_above | 3 to 15 minutes |
-| agreement | command, one conversion with the residue at half a step on the transistors, then the model at the same input with its jitter off | frac_error, both codes, counts and readings | 32 to 44 minutes |
+| conversion | deck, csense, test_mode and shorted parameters, logic in d_cosim | error_ff, test_error_pct, power_uw, time_ms, code, count, valley_mismatch, flag_below, flag_above | 18 to 27 minutes at tt and fast, 24 to 31 minutes at slow |
+| span | the conversion deck for the sensors outside the span, in signoff/span.toml | flag_below, flag_above | 2 to 14 minutes |
+| agreement | command, one conversion with the residue at half a step on the transistors, then the model at the same input with its jitter off | frac_error, both codes, counts and readings | 21 to 29 minutes |
 | model | command, ring pair characterised at the corner (periods at three loads, step, start, duty, the noise deck), then 1000 model conversions of a 4.0 pF, 280 fF peak-to-peak 3 Hz sine | sndr_db, flagged, mean_reading_pf, the model's parameters | 54 to 71 seconds |
 | balance | deck, ring pair at each corner's 4.0 pF code and step weight, supply moved to 1.6 and 1.95 V | ratio_pct, psrr_pct, startup_us, sar_offset_ff | 0.7 to 1.5 minutes on the schematic, 6 to 7 minutes on the extracted pair |
 | startup | deck, ring pair released from reset at the corner's 4.0 pF code | startup_us | 4 to 8 seconds |
@@ -143,11 +147,14 @@ The conversion deck runs the gate netlist of riccap_ctrl in Icarus through
 d_cosim, and OpenSTA takes the logic's power from that run's activity dump.
 It runs at the simulator's default tolerances with every time step held to
 20 ns, because longer steps shorten the ring periods by up to 15 %
-(doc/notes/ring-period-step-size.md). Ten times tighter tolerances gave the
-same code and count at tt and slow and one count less at fast
-(doc/notes/conversion-tolerance-check.md). The run stops when ready rises. CI
-stops each conversion and agreement run after five minutes, because they
-cannot end within CI's time, and gives the out-of-span cases 75 minutes.
+(doc/notes/ring-period-step-size.md). The code models in the deck make
+ngspice lower its truncation tolerance trtol from 7 to 1, and the deck keeps
+that, because restoring 7 moves the period ratio by 0.05 to 0.11 %
+(doc/notes/conversion-cpu.md). Ten times tighter tolerances gave the same
+code at every corner and the same count at tt and slow, one count less at
+fast (doc/notes/conversion-tolerance-check.md). The run stops when ready
+rises. Every conversion, agreement and span run ends by itself, within a
+90-minute limit that only a stalled run would reach.
 
 Three planted faults run in CI, each a patch applied to a copy of the tree:
 a Schmitt trigger without hysteresis (caught by startup_time), the 300 fF
@@ -159,7 +166,9 @@ carries the fourth, a test unit left off its plate net, caught by LVS.
 ## 4 Use
 
 `make` builds the logic and runs one 4.0 pF conversion at the typical corner
-to its end, printing its reading; it took 27.7 CPU minutes on an idle machine. `make
+to its end, printing its reading. On an idle machine it took 21.2 CPU
+minutes (/usr/bin/time, 1272 s user and 21.4 minutes of wall time, code 15,
+count 42), against the 12 planned. `make
 layout` draws the ring pair into build/layout/ring_pair.gds, and `make
 layout-plot` redraws doc/ring_pair_layout.png from it. `make logic` runs the
 logic testbenches, and `make flow` takes riccap_ctrl through the OpenROAD
@@ -173,8 +182,9 @@ runs the start-up, balance and edges benches at the corner crossings that
 the specification's ranges allow and writes doc/crossings.md. `make test`
 builds everything, runs the unit tests and the logic testbenches, and runs
 sign-off. CI runs `bash .ci/run`, which builds, tests and runs sign-off in a
-clean clone and prints `signoff/pending`; a clean-clone run with an empty
-HOME took 28 minutes on 8 cores.
+clean clone and prints `signoff/pending`. It takes its parallel jobs from
+`nproc`, and a clean-clone run with an empty HOME took 68 minutes on 8
+cores.
 
 The project needs the sign-off tool `signoff`, installed on the machine; it is
 not part of this tree. `signoff run signoff/riccap.toml` judges every row of
@@ -226,29 +236,26 @@ configuration therefore still simulates the schematic pair, as listed in
 ## 6 Status
 
 The whole converter works on the transistors with the control logic in the
-loop. Every whole conversion run on this tree reads within 2.3 fF: 2.0, 5.0
-and 5.8 pF and TEST mode at each corner, and 4.0 pF at the typical corner.
-The TEST-mode readings lie within 0.06 % of the test capacitor. The open
-sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor each end with range at
-the right end or with fault. The ring pair is drawn, DRC-clean and matched,
-and meets its supply row on the extraction. The real-number model takes its
-parameters from the ring pair at each corner and meets the SNDR row. With
-its jitter off it gives the transistors' flag at all 63 transfer points, 1.5
-to 6.5 pF in 0.25 pF steps at each corner, each transistor reading within
-4.5 fF; of the 57 readings, 20 are within half a count of the transistors',
-24 one count apart, 7 two, 6 three and one four (fast, 5.75 pF), the largest
-near the span's ends (doc/transfer_curve.md). riccap_ctrl is routed by the
-stock flow with no violation and positive slack at the slow and fast corners.
+loop, and CI runs every whole conversion to its end, so every row of the
+specification is judged there. In the CI run of section 1 every conversion
+reads within 2.3 fF: 2.0, 5.0 and 5.8 pF and TEST mode at each corner, and
+4.0 pF at the typical corner. The TEST-mode readings lie within 0.06 % of the
+test capacitor. The open sensor, 1.0 pF, 7.0 pF, 8 pF and the shorted sensor
+each end with range at the right end or with fault. The ring pair is drawn,
+DRC-clean and matched, and meets its supply row on the extraction. The
+real-number model takes its parameters from the ring pair at each corner and
+meets the SNDR row. riccap_ctrl is routed by the stock flow with no
+violation and positive slack at the slow and fast corners.
 
-A whole conversion costs 31 to 46 CPU minutes with eight runs on the eight
-cores and 27.7 alone on an idle machine, against the 10 minutes planned.
-Probes of the delta-sigma pass put about five sixths of the cost of a time
-point in the phase detector and the logic buffers, and the bridges to the
-logic add half the time points; a 40 ns step ceiling would save 15 %, and
-the trapezoidal rule moves the balance too far (doc/notes/conversion-cpu.md).
-CI therefore stops each conversion after five minutes, so the conversion
-rows and the agreement row give no figure in CI and stand in
-`signoff/pending` with the figures above. The
-extraction's MIM excess keeps the models configuration on the schematic pair.
-All 63 transistor points of the transfer curve have been run. Every open row,
-part and fault stands in `signoff/pending`, which CI prints.
+A whole conversion still costs more than the 12 CPU minutes planned on an
+idle machine (section 4). The detector without counters took 268 transistors
+out of the core. Restoring the truncation tolerance that the code models
+lower, a 40 ns step ceiling and bypass would each save a sixth to a third,
+but each moves the period ratio by several times the third of a count that
+a reading allows, so none is used (doc/notes/conversion-cpu.md).
+
+The transfer curve in doc/transfer_curve.md was run on the detector with
+counters and has not been run again. The extraction's MIM excess keeps the
+models configuration on the schematic pair, which carries no wiring, and the
+drawn wiring's imbalance on the sensor node is not measured yet. Every open
+item stands in `signoff/pending`, which CI prints.

@@ -291,18 +291,22 @@ comes near the fivefold saving needed.
 
 The typical 4.0 pF conversion run alone on the machine (`make`, under
 /usr/bin/time, no other simulation running) took 1664 CPU seconds (27.7
-minutes) for the same code 15 and count 42 (error -1.33 fF, ready 2.723 ms
-after start): about 0.54 CPU seconds per simulated microsecond, against 1.3
-with eight runs on the eight cores. Idle, the conversion is 2.8 times over
-the 10 minutes planned, and the load alone does not explain the miss.
+minutes) with the landed detector, and 1272 CPU seconds (21.2 minutes, 21.4
+minutes of wall time) with the detector without counters, both for code 15
+and count 42 (error -1.33 fF). The same conversion took 1085 CPU seconds
+with seven to nine simulations on the eight cores and 20.5 minutes of wall
+time in CI beside six to nine others, so on this machine the load hardly
+slows a run, and the idle figure is the one to hold against the 12 minutes
+planned.
 
 ## Status
 
-The deck keeps KLU, the default tolerances and the 20 ns ceiling. The
-conversion rows cannot end within CI's time, so CI stops each conversion
-early and the rows stand in signoff/pending with figures from whole runs
-outside CI. A run short enough for CI needs a detector with far fewer
-devices than its 466 transistors (thirteen static flops of 26 transistors
-and their phase generators), or part of its counting moved into the logic,
-which changes the plan and needs its own review; the 40 ns ceiling goes
-with either, checked by whole conversions against the tight-tolerance runs.
+The deck keeps KLU, the default tolerances, the trtol of 1 that its code
+models set and the 20 ns ceiling. With the detector without counters CI
+runs every conversion to its end, in 68 minutes on 8 cores, so the
+conversion rows are judged there. A conversion still takes 21.2 CPU minutes
+on an idle machine against the 12 planned, and none of the settings tried
+in attempts 5 and 6 saves time without moving the period ratio past a third
+of a count, so the item stays open (conversion_cpu in signoff/pending).
+What remains is the ring pair and its buffers, about 300 transistors that
+every time point evaluates.
