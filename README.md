@@ -29,8 +29,10 @@ on every device, simulated with `signoff sim signoff/riccap.toml BENCH
 its run says otherwise. The ring pair is drawn and extracted (section 5).
 ring_pair_psrr is judged on the extraction and the other rows on the
 schematic, which carries no wire loads now that the layout supplies them.
-The figures below are those of one CI run in a clean clone (68 minutes on 8
-cores), which ran every whole conversion to its end. For each of its
+The figures below are those of a CI run in a clean clone (68 minutes on 8
+cores), which ran every whole conversion to its end. A second clean-clone
+run of the tree with its documents brought up to date gave the same
+figures in 77 minutes. For each of its
 conversions the logic dump and the raw file were read: 128 strobes on
 bit_clk whose ones sum to count, the bench's own count of pd_q at the sensor
 valley edges equal to count, no slip in the delta-sigma pass, full swings on
@@ -183,8 +185,8 @@ the specification's ranges allow and writes doc/crossings.md. `make test`
 builds everything, runs the unit tests and the logic testbenches, and runs
 sign-off. CI runs `bash .ci/run`, which builds, tests and runs sign-off in a
 clean clone and prints `signoff/pending`. It takes its parallel jobs from
-`nproc`, and a clean-clone run with an empty HOME took 68 minutes on 8
-cores.
+`nproc`, and two clean-clone runs with an empty HOME took 68 and 77
+minutes on 8 cores.
 
 The project needs the sign-off tool `signoff`, installed on the machine; it is
 not part of this tree. `signoff run signoff/riccap.toml` judges every row of

@@ -160,7 +160,7 @@ The figures come from the sign-off benches, run by `signoff sim
 signoff/riccap.toml BENCH --corner CORNER --samples 0` on the schematic ring
 pair, or by `signoff run` in CI. The figures below are those of one CI run
 in a clean clone, which ran every whole conversion to its end (68 minutes
-on 8 cores). The logic dump of each conversion was read for its 128
+on 8 cores, and the same figures in 77 minutes in a second run). The logic dump of each conversion was read for its 128
 strobes, its count of pd_q at the valley edges and the absence of slips in
 the delta-sigma pass, and its raw file for full ring swings and pd_q
 changing only just after a sensor peak. The corners are tt (1.8 V, 27 C), slow (ss,
@@ -368,6 +368,6 @@ with its best figure.
 
 | Item | State |
 |---|---|
-| conversion CPU time | 21.2 CPU minutes a conversion alone on an idle machine (tt, 4.0 pF), against 12 planned; CI still runs every conversion to its end, in 68 minutes on 8 cores |
+| conversion CPU time | 21.2 CPU minutes a conversion alone on an idle machine (tt, 4.0 pF), against 12 planned; CI still runs every conversion to its end, in 68 and 77 minutes on 8 cores in two runs |
 | extracted ring pair in the conversion | the extraction reads every MIM about 4.6 % high, so the models configuration simulates the schematic pair, which carries no wiring, and the drawn pair is judged on its own |
 | sndr_stretch | not met, 38.4 to 40.4 dB against 42 dB |

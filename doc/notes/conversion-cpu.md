@@ -303,7 +303,8 @@ planned.
 
 The deck keeps KLU, the default tolerances, the trtol of 1 that its code
 models set and the 20 ns ceiling. With the detector without counters CI
-runs every conversion to its end, in 68 minutes on 8 cores, so the
+runs every conversion to its end, in 68 and 77 minutes on 8 cores in two
+clean-clone runs, so the
 conversion rows are judged there. A conversion still takes 21.2 CPU minutes
 on an idle machine against the 12 planned, and none of the settings tried
 in attempts 5 and 6 saves time without moving the period ratio past a third
