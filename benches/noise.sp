@@ -59,10 +59,31 @@ meas tran tpeak2 when v(peak)=$&vmid rise=2
 meas tran tpeak3 when v(peak)=$&vmid rise=3
 meas tran noise_vh max v(load) from=tpeak2 to=tpeak3
 meas tran noise_vl min v(load) from=tpeak2 to=tpeak3
-let noise_period = tpeak3 - tpeak2
-print noise_period
+meas tran tpeak5 when v(peak)=$&vmid rise=5
+let noise_period = (tpeak5 - tpeak2) / 3
+let noise_cload = @cring[capacitance]
+print noise_period noise_cload
 set vh_value = "$&noise_vh"
 set vl_value = "$&noise_vl"
+set period_value = "$&noise_period"
+set cload_value = "$&noise_cload"
+
+* period at a slightly larger load
+* Part of the period does not follow the load, so the noise is referred
+* through dT/dC, not T/C. The same ring is rerun, because a second ring in
+* the first run would move VH and VL. Vectors go with their plot, so the
+* values are kept as strings.
+let noise_cload_high = noise_cload + 200f
+set cload_high_value = "$&noise_cload_high"
+set vmid_value = "$&vmid"
+alter cring = $cload_high_value
+tran 10n 200u 0 100n
+meas tran tpeakh2 when v(peak)=$vmid_value rise=2
+meas tran tpeakh5 when v(peak)=$vmid_value rise=5
+let noise_period_high = (tpeakh5 - tpeakh2) / 3
+print noise_period_high
+set period_high_value = "$&noise_period_high"
+alter cring = $cload_value
 
 * The tran save list would also starve op and noise, so it is cleared here.
 delete all
@@ -91,6 +112,10 @@ echo "vh $vh_value" > noise_bias.txt
 echo "vl $vl_value" >> noise_bias.txt
 echo "icharge $icharge_value" >> noise_bias.txt
 echo "idischarge $idischarge_value" >> noise_bias.txt
+echo "cload $cload_value" >> noise_bias.txt
+echo "period $period_value" >> noise_bias.txt
+echo "cload_high $cload_high_value" >> noise_bias.txt
+echo "period_high $period_high_value" >> noise_bias.txt
 .endc
 
 .end

@@ -8,7 +8,6 @@ import os
 import sys
 
 # ---------------------------------------------------------------- constants
-LOAD_CAPACITANCE = 4.5e-12
 CYCLES = 128
 WINDOW_PERIODS = 136
 LOWEST_FREQUENCY = 0.1
@@ -54,7 +53,7 @@ def read_spectrum(path):
 
 
 def read_bias(path):
-    """The switching points and the stage currents, one 'name value' a line."""
+    """Switching points, stage currents and the ring's period at two loads, one 'name value' a line."""
     if not os.path.isfile(path):
         raise ReferralError(f"{path}: no such file")
     values = {}
@@ -72,14 +71,19 @@ def read_bias(path):
             if not math.isfinite(value):
                 raise ReferralError(f"{path}:{number}: {words[1]} is not a finite number")
             values[words[0]] = value
-    missing = [name for name in ("vh", "vl", "icharge", "idischarge") if name not in values]
+    names = ("vh", "vl", "icharge", "idischarge", "cload", "period", "cload_high", "period_high")
+    missing = [name for name in names if name not in values]
     if missing:
         raise ReferralError(f"{path}: {', '.join(missing)} missing")
     if values["vh"] <= values["vl"]:
         raise ReferralError(f"{path}: vh {values['vh']} is not above vl {values['vl']}")
-    for name in ("icharge", "idischarge"):
+    for name in ("icharge", "idischarge", "cload", "period"):
         if values[name] <= 0:
-            raise ReferralError(f"{path}: {name} {values[name]} is not a positive current")
+            raise ReferralError(f"{path}: {name} {values[name]} is not positive")
+    if values["cload_high"] <= values["cload"]:
+        raise ReferralError(f"{path}: cload_high {values['cload_high']} is not above cload {values['cload']}")
+    if values["period_high"] <= values["period"]:
+        raise ReferralError(f"{path}: period_high {values['period_high']} is not above period {values['period']}")
     return values
 
 
@@ -115,14 +119,18 @@ def refer(charge, discharge, bias):
     swing = bias["vh"] - bias["vl"]
     halves = []
     for (white, flicker, _), current in ((charge, bias["icharge"]), (discharge, bias["idischarge"])):
-        duration = LOAD_CAPACITANCE * swing / current
+        duration = bias["cload"] * swing / current
         charge_sigma = math.sqrt(white * duration / 2)
         halves.append((duration, charge_sigma / current, flicker, current))
     period = sum(duration for duration, *_ in halves)
 
+    # Part of the ring's period does not follow the load, so a sensor change
+    # moves the period by dT/dC, less than T/C. Jitter is referred through it.
+    slope = (bias["period_high"] - bias["period"]) / (bias["cload_high"] - bias["cload"])
+
     # White jitter averages over the cycles of the delta-sigma pass.
     white_sigma = math.sqrt(sum(sigma ** 2 for _, sigma, _, _ in halves))
-    white_ff = math.sqrt(2) * LOAD_CAPACITANCE * (white_sigma / period) / math.sqrt(CYCLES) * 1e15
+    white_ff = math.sqrt(2) * white_sigma / slope / math.sqrt(CYCLES) * 1e15
 
     # Flicker stays correlated over the whole window, so it is not averaged.
     window_frequency = 1 / (WINDOW_PERIODS * period)
@@ -131,7 +139,7 @@ def refer(charge, discharge, bias):
     span = math.log(window_frequency / LOWEST_FREQUENCY)
     flicker_sigma = math.sqrt(sum((duration * math.sqrt(flicker * span) / current) ** 2
                                   for duration, _, flicker, current in halves))
-    flicker_ff = math.sqrt(2) * LOAD_CAPACITANCE * (flicker_sigma / period) * 1e15
+    flicker_ff = math.sqrt(2) * flicker_sigma / slope * 1e15
 
     return {
         "input_noise_ff": math.hypot(white_ff, flicker_ff),
@@ -139,6 +147,7 @@ def refer(charge, discharge, bias):
         "flicker_noise_ff": flicker_ff,
         "period_jitter_ppm": white_sigma / period * 1e6,
         "flicker_period_ppm": flicker_sigma / period * 1e6,
+        "period_slope_ns_per_ff": slope * 1e-6,
     }
 
 

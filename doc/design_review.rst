@@ -319,6 +319,13 @@ that covers it. A cover marked *open* is listed in ``signoff/pending``.
        valley before a slow reference's first. A time-out with no reference
        valley ends with fault.
      - logic testbench (reference stopped in a SAR trial and in the pass).
+   * - 37
+     - Noise referred through C/T reads low, since part of the ring's period
+       does not follow the load.
+     - low
+     - Jitter is referred through dT/dC, from the ring's period at two loads.
+     - noise bench, ``noise``; ``tests/test_noise_referral.py`` (period with
+       an offset).
 
 3 Second reading of the plan
 ============================

@@ -13,7 +13,12 @@ SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "noise_ref
 
 # ---------------------------------------------------------------- bias point
 # vh - vl = 0.4 V into 4.5 pF gives 18 us of charge at 100 nA and 4.5 us of discharge at 400 nA.
-BIAS = "vh 0.6\nvl 0.2\nicharge 1e-7\nidischarge 4e-7\n"
+# The ring's period is proportional to its load here, 22.5 us at 4.5 pF and 23.5 us at 4.7 pF.
+STAGE = "vh 0.6\nvl 0.2\nicharge 1e-7\nidischarge 4e-7\n"
+BIAS = STAGE + "cload 4.5e-12\nperiod 22.5e-6\ncload_high 4.7e-12\nperiod_high 23.5e-6\n"
+
+# A sixth of this period, 3.75 us, does not follow the load, so dT/dC is 4.1667 ns/fF against T/C = 5 ns/fF.
+OFFSET_BIAS = STAGE + "cload 4.5e-12\nperiod 22.5e-6\ncload_high 4.7e-12\nperiod_high 23.333333e-6\n"
 
 
 def frequencies():
@@ -63,6 +68,19 @@ def test_flicker_spectrum(tmp_path):
     assert figures["flicker_noise_ff"] == pytest.approx(0.14595, rel=0.01)
     assert figures["white_noise_ff"] == pytest.approx(0, abs=1e-6)
     assert figures["input_noise_ff"] == pytest.approx(0.14595, rel=0.01)
+
+
+def test_period_with_offset(tmp_path):
+    # The same stage noise as the two spectra above, referred through dT/dC: both parts read 1.2 times higher,
+    # while the jitter in ppm of the ramps stays.
+    write(tmp_path, spectrum(4e-27, 1e-24), spectrum(1.6e-26, 4e-24), OFFSET_BIAS)
+    done, figures = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["period_jitter_ppm"] == pytest.approx(86.92, rel=0.01)
+    assert figures["flicker_period_ppm"] == pytest.approx(22.934, rel=0.01)
+    assert figures["white_noise_ff"] == pytest.approx(1.2 * 0.04889, rel=0.01)
+    assert figures["flicker_noise_ff"] == pytest.approx(1.2 * 0.14595, rel=0.01)
+    assert figures["input_noise_ff"] == pytest.approx(1.2 * math.hypot(0.04889, 0.14595), rel=0.01)
 
 
 def test_halves_are_not_swapped(tmp_path):
@@ -118,9 +136,18 @@ def test_spectrum_that_does_not_fit(tmp_path):
     assert "fit" in done.stderr
 
 
-@pytest.mark.parametrize("bias", ["vh 0.6\nvl 0.2\nicharge 1e-7\n", "vh 0.2\nvl 0.6\nicharge 1e-7\nidischarge 4e-7\n",
-                                  "vh 0.6\nvl 0.2\nicharge -1e-7\nidischarge 4e-7\n", "vh 0.6\nvl\n"])
-def test_bad_bias(tmp_path, bias):
+@pytest.mark.parametrize("bias, message", [
+    (BIAS.replace("idischarge 4e-7\n", ""), "idischarge missing"),
+    (BIAS.replace("vh 0.6\nvl 0.2", "vh 0.2\nvl 0.6"), "not above vl"),
+    (BIAS.replace("icharge 1e-7", "icharge -1e-7"), "not positive"),
+    (BIAS.replace("vl 0.2", "vl"), "expected a name and a number"),
+    (STAGE, "cload, period, cload_high, period_high missing"),
+    (BIAS.replace("period_high 23.5e-6", "period_high 22.5e-6"), "not above period"),
+    (BIAS.replace("cload_high 4.7e-12", "cload_high 4.5e-12"), "not above cload"),
+    (BIAS.replace("period_high 23.5e-6", "period_high nan"), "not a finite number"),
+])
+def test_bad_bias(tmp_path, bias, message):
     write(tmp_path, spectrum(4e-27, 1e-24), spectrum(4e-27, 1e-24), bias)
     done, _ = run(tmp_path)
     assert done.returncode != 0
+    assert message in done.stderr

@@ -52,7 +52,7 @@ ring periods. Model figures come from the model bench at each corner
 | balance_psrr | at most 0.75 % | 0.0030 % tt, 0.0033 % slow, 0.029 % fast | balance, each corner |
 | ring_pair_psrr | at most 0.75 % | 0.141 % tt, 0.125 % slow, 0.147 % fast | balance, each corner, drawn and extracted pair, `signoff run signoff/ring_pair.toml` |
 | ring_startup | at most 60 us | 19.4 us tt, 36.0 us slow, 13.3 us fast | balance, each corner |
-| noise | at most 0.7 fF | 0.137 fF (0.053 white, 0.127 flicker) | noise, slow at 70 C, a .noise estimate |
+| noise | at most 0.7 fF | 0.172 fF (0.066 white, 0.159 flicker) | noise, slow at 70 C, a .noise estimate |
 | balance_psrr_mismatch | at most 0.75 % | 0.27 % worst of 30 samples | balance, tt, `--samples 30` |
 | balance_spread | at most 1.0 % | 0.75 % one sigma | balance, tt, `--samples 30` |
 | sndr | at least 38 dB | 38.4 dB tt, 39.0 dB slow, 40.4 dB fast, no conversion flagged | model, each corner |
@@ -143,7 +143,7 @@ typical conversion on an idle machine).
 | startup | deck, ring pair released from reset at the corner's 4.0 pF code | startup_us | 4 to 8 seconds |
 | restart | deck, ring pair at 6.5 pF and code 31 stopped at each ring's peak edge, levels after one clk period of reset | restart_residue_mv | 9 to 13 seconds |
 | edges | deck, phase detector driven by ring-like edges: eight SAR trials judged as the logic takes them, delta-sigma runs through zero, an extra and a missing peak | unclocked_changes, dead_zone_ns, sar_errors, sar_margin_ns, decision_delay_ns, slip figures | 5 minutes |
-| noise | deck with .noise of the loaded conversion stage, white and 1/f parts referred apart | input_noise_ff | under 1 minute |
+| noise | deck with .noise of the loaded conversion stage, white and 1/f parts referred apart through the ring's period at 4.5 and 4.7 pF | input_noise_ff, period_slope_ns_per_ff | under 1 minute |
 | logic | command, self-checking testbench of riccap_ctrl around the model and reset test, each on the RTL and the gate netlist in Icarus | failures, reset_unknowns | 5 seconds |
 | flow | command, riccap_ctrl through the stock OpenROAD flow on two threads, timed at the slow and fast corners | setup_slack_ns, hold_slack_ns, violations | 4 minutes |
 

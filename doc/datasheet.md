@@ -186,7 +186,7 @@ its figure at each corner.
 | balance_psrr_mismatch | at most 0.75 % | 0.27 % worst of 30 | | | schematic, balance, 30 samples |
 | balance_spread | at most 1.0 % | 0.75 % | | | schematic, balance, 30 samples |
 | ring_startup | at most 60 us | 19.4 us | 36.0 us | 13.3 us | schematic, balance |
-| noise | at most 0.7 fF | | 0.137 fF at 70 C | | schematic, noise (.noise estimate) |
+| noise | at most 0.7 fF | | 0.172 fF at 70 C (0.066 white, 0.159 flicker) | | schematic, noise (.noise estimate) |
 | power, 4.0 pF | at most 1.5 uW | 0.77 uW | | | schematic, conversion at 1.8 V |
 | sndr | at least 38 dB | 38.4 dB | 39.0 dB | 40.4 dB | model |
 | sndr_stretch | at least 42 dB | 38.4 dB | 39.0 dB | 40.4 dB | model, not met |
@@ -232,7 +232,9 @@ The 30-sample mismatch run at the typical corner spreads the balance ratio by
 
 The noise of the loaded conversion stage at the slow corner and 70 C is a
 white floor and a 1/f part, each fitted to the .noise spectrum and referred
-to the input separately.
+to the input separately. The period jitter is referred through the ring's
+dT/dC, 4.31 ns/fF at 4.5 pF, which is below T/C because part of the period
+does not follow the load (noise, slow at 70 C).
 
 ![Stage noise spectrum](plots/noise_spectrum.png)
 
