@@ -34,8 +34,10 @@ schematic, which carries no wire loads now that the layout supplies them.
 The figures below are those of a CI run in a clean clone (68 minutes on 8
 cores), which ran every whole conversion to its end. A second clean-clone
 run of the tree with its documents brought up to date gave the same
-figures in 77 minutes. For each of its
-conversions the logic dump and the raw file were read: 128 strobes on
+figures in 77 minutes. A third, after the noise referral moved to the
+ring's dT/dC, gave the noise row below and the same figures for every other
+row in 61 minutes. For each conversion of the first run the logic dump and
+the raw file were read: 128 strobes on
 bit_clk whose ones sum to count, the bench's own count of pd_q at the sensor
 valley edges equal to count, no slip in the delta-sigma pass, full swings on
 both rings, pd_q changing only within 50 ns after a sensor peak, and steady
@@ -187,7 +189,7 @@ the specification's ranges allow and writes doc/crossings.md. `make test`
 builds everything, runs the unit tests and the logic testbenches, and runs
 sign-off. CI runs `bash .ci/run`, which builds, tests and runs sign-off in a
 clean clone and prints `signoff/pending`. It takes its parallel jobs from
-`nproc`, and two clean-clone runs with an empty HOME took 68 and 77
+`nproc`, and three clean-clone runs with an empty HOME took 68, 77 and 61
 minutes on 8 cores.
 
 The project needs the sign-off tool `signoff`, installed on the machine; it is

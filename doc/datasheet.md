@@ -162,7 +162,10 @@ The figures come from the sign-off benches, run by `signoff sim
 signoff/riccap.toml BENCH --corner CORNER --samples 0` on the schematic ring
 pair, or by `signoff run` in CI. The figures below are those of one CI run
 in a clean clone, which ran every whole conversion to its end (68 minutes
-on 8 cores, and the same figures in 77 minutes in a second run). The logic dump of each conversion was read for its 128
+on 8 cores, and the same figures in 77 minutes in a second run). The noise
+row comes from a third clean-clone run (61 minutes on 8 cores), after the
+noise referral moved to the ring's dT/dC, which gave every other row the
+same figure. The logic dump of each conversion was read for its 128
 strobes, its count of pd_q at the valley edges and the absence of slips in
 the delta-sigma pass, and its raw file for full ring swings and pd_q
 changing only just after a sensor peak. The corners are tt (1.8 V, 27 C), slow (ss,
