@@ -68,11 +68,9 @@ set vl_value = "$&noise_vl"
 set period_value = "$&noise_period"
 set cload_value = "$&noise_cload"
 
-* period at a slightly larger load
-* Part of the period does not follow the load, so the noise is referred
-* through dT/dC, not T/C. The same ring is rerun, because a second ring in
-* the first run would move VH and VL. Vectors go with their plot, so the
-* values are kept as strings.
+* period at a slightly larger load, for dT/dC
+* The same ring is rerun, because a second ring in the first run would move
+* VH and VL. Vectors go with their plot, so the values are kept as strings.
 let noise_cload_high = noise_cload + 200f
 set cload_high_value = "$&noise_cload_high"
 set vmid_value = "$&vmid"

@@ -33,16 +33,16 @@ ring_pair_psrr is judged on the extraction and the other rows on the
 schematic, which carries no wire loads now that the layout supplies them.
 The figures below are those of a CI run in a clean clone (68 minutes on 8
 cores), which ran every whole conversion to its end. A second clean-clone
-run of the tree with its documents brought up to date gave the same
-figures in 77 minutes. A third, after the noise referral moved to the
-ring's dT/dC, gave the noise row below and the same figures for every other
-row in 61 minutes. For each conversion of the first run the logic dump and
-the raw file were read: 128 strobes on
-bit_clk whose ones sum to count, the bench's own count of pd_q at the sensor
-valley edges equal to count, no slip in the delta-sigma pass, full swings on
-both rings, pd_q changing only within 50 ns after a sensor peak, and steady
-ring periods. Model figures come from the model bench at each corner
-(section 3). Items that are not met stand in `signoff/pending`.
+run of the tree with its documents brought up to date gave the same figures
+in 77 minutes. A third, after the noise referral moved to the ring's dT/dC,
+gave the noise row below and the same figures for every other row in 61
+minutes. For each conversion of the first run the logic dump and the raw
+file were read: 128 strobes on bit_clk whose ones sum to count, the bench's
+own count of pd_q at the sensor valley edges equal to count, no slip in the
+delta-sigma pass, full swings on both rings, pd_q changing only within 50 ns
+after a sensor peak, and steady ring periods. Model figures come from the
+model bench at each corner (section 3). Items that are not met stand in
+`signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|

@@ -3,12 +3,12 @@
 riccap is a capacitance-to-digital readout IP on SKY130 for solar-harvested
 sensor nodes. It converts a grounded sensor of 1.5 to 6.5 pF at typical MIM
 capacitance (1.68 to 5.91 pF at every MIM corner, with range set within one
-count of either end, datasheet Section 5) 100 times per second within
-1.5 uW, from a 1.6 to 1.95 V rail at 0 to 70 C. A sensor ring and a
-reference ring, both capacitance-controlled oscillators, are compared by a
-flip-flop phase detector. A 5-bit SAR pass on a binary MIM array and a
-128-cycle incremental delta-sigma pass on a 300 fF step balance the reference
-against the sensor, so supply drift cancels at balance.
+count of either end, Section 5) 100 times per second within 1.5 uW, from a
+1.6 to 1.95 V rail at 0 to 70 C. A sensor ring and a reference ring, both
+capacitance-controlled oscillators, are compared by a flip-flop phase
+detector. A 5-bit SAR pass on a binary MIM array and a 128-cycle incremental
+delta-sigma pass on a 300 fF step balance the reference against the sensor,
+so supply drift cancels at balance.
 
 Every figure in this datasheet names its run. Figures marked *schematic* come
 from kit transistors with junction areas on every device, with the control
