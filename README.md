@@ -189,7 +189,7 @@ the specification's ranges allow and writes doc/crossings.md. `make test`
 builds everything, runs the unit tests and the logic testbenches, and runs
 sign-off. CI runs `bash .ci/run`, which builds, tests and runs sign-off in a
 clean clone and prints `signoff/pending`. It takes its parallel jobs from
-`nproc`, and three clean-clone runs with an empty HOME took 68, 77 and 61
+`nproc`, and four clean-clone runs with an empty HOME took 68, 77, 61 and 71
 minutes on 8 cores.
 
 The project needs the sign-off tool `signoff`, installed on the machine; it is
